@@ -1,0 +1,96 @@
+daysine bias bench
+* ==================================================================
+* bias.sp  Bias start-up, output currents and supply current
+* ==================================================================
+
+.include ../spice/daysine_ota.spice
+
+* ------------------------------------------------------------------
+* Bias with its loads
+* ------------------------------------------------------------------
+* pd reaches the bias through its shifter, as in the macro. Each output
+* feeds the ibias pin of an OTA that is on, in unity gain with hold
+* high, through a 0 V source outside that reads the current. The OTAs
+* and the shifter have a supply of their own, so that the bias supply
+* current is read alone.
+.subckt biasload pdd vddbias vddota vddd vcm ib1 ib2 ia1 ia2 vss
+Xlspd  pdd pd pdb vddd vddota vss daysine_lshift
+Xbias  ib1 ib2 pd pdb vddbias vss daysine_bias
+Xota1  o1p o1n o1p o1n vcm ia1 vddota 0 0 vddota vddota 0 0 vddota vddota vss daysine_ota
+Xota2  o2p o2n o2p o2n vcm ia2 vddota 0 0 vddota vddota 0 0 vddota vddota vss daysine_ota
+* wire from the bias to each OTA
+Cwib1  ia1 vss 20f
+Cwib2  ia2 vss 20f
+.ends biasload
+
+* ------------------------------------------------------------------
+* Supplies and stimuli
+* ------------------------------------------------------------------
+.param vdd=1.8 vddd=1.8
+Vddd   vddd 0 {vddd}
+Vcm    vcmsrc 0 {vdd/2}
+Rcm    vcmsrc vcm 100
+
+* case a: vdda present from the start, pd released at 1 us
+Vbiasa vba 0 {vdd}
+Votaa  voa 0 {vdd}
+Vpda   pdsa 0 pwl(0 {vddd} 0.999u {vddd} 1.001u 0)
+Rpda   pdsa pda 1k
+Xa     pda vba voa vddd vcm ba1 ba2 oa1 oa2 0 biasload
+Vama1  ba1 oa1 0
+Vama2  ba2 oa2 0
+
+* case b: pd low, vdda ramped from 0 to its value in 10 us
+Vbiasb vbb 0 pwl(0 0 10u {vdd})
+Votab  vob 0 pwl(0 0 10u {vdd})
+Rpdb   0 pdb 1k
+Xb     pdb vbb vob vddd vcm bb1 bb2 ob1 ob2 0 biasload
+Vamb1  bb1 ob1 0
+Vamb2  bb2 ob2 0
+
+* uic starts every node at 0 V, and the lines below name the bias nodes
+.ic v(xa.pd)=0 v(xa.pdb)=0 v(xa.xbias.vp)=0 v(xa.xbias.vpc)=0 v(xa.xbias.a1)=0 v(xa.xbias.xb)=0
++   v(xb.pd)=0 v(xb.pdb)=0 v(xb.xbias.vp)=0 v(xb.xbias.vpc)=0 v(xb.xbias.a1)=0 v(xb.xbias.xb)=0
+
+* ------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------
+* Start-up ends when both output currents stay within 5 % of their
+* values at 18 to 20 us. Case a counts from pd release, case b from the
+* end of the ramp, and case b is 0 where the currents settle first.
+* ipd_na is the bias supply current in power-down, before release.
+* quit ends the run, because ngspice in batch mode would otherwise run
+* the transient a second time.
+.control
+set num_threads=1
+tran 5n 20u uic
+
+meas tran fa1 avg i(vama1) from=18u to=20u
+meas tran fa2 avg i(vama2) from=18u to=20u
+meas tran fb1 avg i(vamb1) from=18u to=20u
+meas tran fb2 avg i(vamb2) from=18u to=20u
+meas tran fidd avg i(vbiasa) from=18u to=20u
+meas tran fpd avg i(vbiasa) from=0.8u to=0.99u
+
+let da1 = abs(vama1#branch/fa1 - 1)
+let da2 = abs(vama2#branch/fa2 - 1)
+let db1 = abs(vamb1#branch/fb1 - 1)
+let db2 = abs(vamb2#branch/fb2 - 1)
+meas tran ta1 when da1=0.05 cross=last
+meas tran ta2 when da2=0.05 cross=last
+meas tran tb1 when db1=0.05 cross=last
+meas tran tb2 when db2=0.05 cross=last
+
+let startup_us = 1e6*(max(ta1, ta2) - 1u)
+print startup_us
+let startup_us = 1e6*max(max(tb1, tb2) - 10u, 0)
+print startup_us
+let ib1_ua = 1e6*fa1
+let ib2_ua = 1e6*fa2
+let idd_ua = -1e6*fidd
+let ipd_na = -1e9*fpd
+print ib1_ua ib2_ua idd_ua ipd_na
+quit
+.endc
+
+.end

@@ -1,0 +1,53 @@
+daysine chip bench
+* ==================================================================
+* chip.sp  Whole macro from power-down release, code 7
+* ==================================================================
+
+.include ../spice/daysine_top.spice
+.param vdd=1.8 vddd=1.8
+
+* ------------------------------------------------------------------
+* Supplies, references and common mode
+* ------------------------------------------------------------------
+Vsa   vdda 0 {vdd}
+Vsd   vddd 0 {vddd}
+Vcm   cmsrc 0 {vdd/2}
+Rcm   cmsrc vcm 100
+Vrp   rpsrc 0 {vdd/2+0.3}
+Vrn   rnsrc 0 {vdd/2-0.3}
+Rrp   rpsrc refp 1k
+Rrn   rnsrc refn 1k
+
+* ------------------------------------------------------------------
+* Digital inputs at vddd through 1 kOhm
+* ------------------------------------------------------------------
+* clk rises at k us; pd is released at 0.75 us, in the low phase
+Vclk  clksrc 0 pulse(0 {vddd} 0 2n 2n 498n 1u)
+Vpd   pdsrc  0 pwl(0 {vddd} 0.75u {vddd} 0.752u 0)
+Vg    gsrc   0 {vddd}
+Rclk  clksrc clk 1k
+Rpd   pdsrc  pd  1k
+Rg0   gsrc   gain0 1k
+Rg1   gsrc   gain1 1k
+Rg2   gsrc   gain2 1k
+
+* ------------------------------------------------------------------
+* Macro with the ADC load
+* ------------------------------------------------------------------
+Xdut  vdda vddd 0 clk pd gain0 gain1 gain2 vcm refp refn outp outn ready daysine_top
+Clp   outp  0 1p
+Cln   outn  0 1p
+Crdy  ready 0 10f
+
+* running power over the last full period, both supplies
+.meas tran power_w avg par('-(v(vdda)*i(vsa)+v(vddd)*i(vsd))') from=16u to=32u
+.meas tran power_uw param='power_w*1e6'
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(vcm) v(ready) v(pd) v(xdut.p2) v(vdda) v(vddd) i(vsa) i(vsd)
+tran 1n 32.3u
+wrdata wave.txt v(outp)-v(outn) v(xdut.p2) v(ready)
+wrdata rest.txt v(outp) v(outn) v(vcm) v(ready) v(pd)
+.endc
+.end

@@ -1,0 +1,109 @@
+* ==================================================================
+* daysine_bias.spice  Cascode beta-multiplier current reference
+* ==================================================================
+
+.subckt daysine_bias ib1 ib2 pd pdb vdda vss
+
+* ------------------------------------------------------------------
+* PMOS mirror
+* ------------------------------------------------------------------
+* 0.2 uA units, long for mirror accuracy and repeated for matching
+XMPA1 sa   vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMPA2 sa   vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMPB1 sb   vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMPB2 sb   vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* cascodes, one device a branch because their match does not matter
+XMPAC a1   vpc  sa   vdda sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMPBC vp   vpc  sb   vdda sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ------------------------------------------------------------------
+* NMOS pair, 1 to 8
+* ------------------------------------------------------------------
+* The pair runs in weak inversion, so the branch current is about
+* n kT ln 8 / R and the OTA input pairs, also in weak inversion, keep
+* their gm over temperature. The NMOS side has no cascodes, because
+* with them vdda would need two NMOS and one PMOS gate voltage, about
+* 1.9 V at ss and -40 C.
+* W/L = 2 keeps the single unit near weak inversion at 0.4 uA
+XMN1  a1   a1   vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMN21 vp   a1   rt   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMN22 vp   a1   rt   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMN23 vp   a1   rt   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMN24 vp   a1   rt   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMN25 vp   a1   rt   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMN26 vp   a1   rt   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMN27 vp   a1   rt   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMN28 vp   a1   rt   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ------------------------------------------------------------------
+* Degeneration
+* ------------------------------------------------------------------
+* 180 kOhm in six pieces sets 0.4 uA a branch at tt
+XR1   rt   r1   vss  sky130_fd_pr__res_high_po   w=0.35 l=29.2
+XR2   r1   r2   vss  sky130_fd_pr__res_high_po   w=0.35 l=29.2
+XR3   r2   r3   vss  sky130_fd_pr__res_high_po   w=0.35 l=29.2
+XR4   r3   r4   vss  sky130_fd_pr__res_high_po   w=0.35 l=29.2
+XR5   r4   r5   vss  sky130_fd_pr__res_high_po   w=0.35 l=29.2
+XR6   r5   vss  vss  sky130_fd_pr__res_high_po   w=0.35 l=29.2
+
+* ------------------------------------------------------------------
+* PMOS cascode gate
+* ------------------------------------------------------------------
+* narrow long diode leaves about 0.3 V across the mirror units
+XMPD  vpc  vpc  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
+* one NMOS unit, 0.4 uA
+XMND  vpc  a1   vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ------------------------------------------------------------------
+* Outputs
+* ------------------------------------------------------------------
+* five units for ib1, 1.0 uA
+XMO11 so1  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMO12 so1  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMO13 so1  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMO14 so1  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMO15 so1  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* six units for ib2, 1.2 uA
+XMO21 so2  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMO22 so2  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMO23 so2  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMO24 so2  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMO25 so2  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMO26 so2  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+* cascodes as wide as their unit count
+XMO1C ib1  vpc  so1  vdda sky130_fd_pr__pfet_01v8     w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58
+XMO2C ib2  vpc  so2  vdda sky130_fd_pr__pfet_01v8     w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58
+
+* ------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------
+* xb rests at vdda in power-down. The falling pd edge kicks it low
+* through XCK, and XMPI then drives a1 until the running core charges
+* xb back to vdda through XMPS. Once xb is there no current flows. With
+* pd held low while vdda ramps, xb starts at 0 V and XMPI starts the
+* core in the same way.
+* long, so that the injection stays at a few uA
+XMPI  a1   xb   vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42  ps=1.42
+* two units recharge xb in about 1 us
+XMPS  xb   vp   vdda vdda sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58
+* 130 fF, several times the xb parasitics, for a kick of most of vdda
+XCK   pd   xb   sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* ------------------------------------------------------------------
+* Power-down clamps
+* ------------------------------------------------------------------
+* minimum hvt pull-ups, off and nearly leak-free while running
+XSVP  vp   pdb  vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSVC  vpc  pdb  vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSXB  xb   pdb  vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* minimum pull-down
+XSA1  a1   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------
+Cwvp  vp   vss  5f
+Cwvpc vpc  vss  5f
+Cwa1  a1   vss  5f
+
+.ends daysine_bias
