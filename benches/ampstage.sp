@@ -28,12 +28,12 @@ Xgen  clka 0 p1 p1b p1a p1ab p2 p2b p2a p2ab vdda 0 daysine_clkgen
 * Staircase in place of stage 1
 * ------------------------------------------------------------------
 * The peak stage-1 level, +lev in p2 of odd cycles and -lev in p2 of
-* even ones, back at vcm in p1 as stage 1 resets. 20 ns edges and
+* even ones, back at vcm 20 ns into p1 as stage 1 resets. 20 ns edges and
 * 500 Ohm stand for the settling OTA1.
-Vpp   vpa  cmsrc pulse(0 {lev/2} 1.51u 20n 20n 470n 2u)
-Vnp   psrc vpa   pulse(0 {-lev/2} 2.51u 20n 20n 470n 2u)
-Vpn   vna  cmsrc pulse(0 {-lev/2} 1.51u 20n 20n 470n 2u)
-Vnn   nsrc vna   pulse(0 {lev/2} 2.51u 20n 20n 470n 2u)
+Vpp   vpa  cmsrc pulse(0 {lev/2} 1.51u 20n 20n 500n 2u)
+Vnp   psrc vpa   pulse(0 {-lev/2} 2.51u 20n 20n 500n 2u)
+Vpn   vna  cmsrc pulse(0 {-lev/2} 1.51u 20n 20n 500n 2u)
+Vnn   nsrc vna   pulse(0 {lev/2} 2.51u 20n 20n 500n 2u)
 Rv1p  psrc v1p 500
 Rv1n  nsrc v1n 500
 
@@ -63,30 +63,30 @@ Cln   outn 0 1p
 * Gain of each code from its last two cycles
 * ------------------------------------------------------------------
 * input sampled at the end of p2 in cycle c, output held in p2 of c+1
-.meas tran in2a  find v(v1p,v1n) at=3.98u
-.meas tran in2b  find v(v1p,v1n) at=4.98u
-.meas tran out2a find v(outp,outn) at=4.98u
-.meas tran out2b find v(outp,outn) at=5.98u
-.meas tran in3a  find v(v1p,v1n) at=7.98u
-.meas tran in3b  find v(v1p,v1n) at=8.98u
-.meas tran out3a find v(outp,outn) at=8.98u
-.meas tran out3b find v(outp,outn) at=9.98u
-.meas tran in4a  find v(v1p,v1n) at=11.98u
-.meas tran in4b  find v(v1p,v1n) at=12.98u
-.meas tran out4a find v(outp,outn) at=12.98u
-.meas tran out4b find v(outp,outn) at=13.98u
-.meas tran in5a  find v(v1p,v1n) at=15.98u
-.meas tran in5b  find v(v1p,v1n) at=16.98u
-.meas tran out5a find v(outp,outn) at=16.98u
-.meas tran out5b find v(outp,outn) at=17.98u
-.meas tran in6a  find v(v1p,v1n) at=19.98u
-.meas tran in6b  find v(v1p,v1n) at=20.98u
-.meas tran out6a find v(outp,outn) at=20.98u
-.meas tran out6b find v(outp,outn) at=21.98u
-.meas tran in7a  find v(v1p,v1n) at=23.98u
-.meas tran in7b  find v(v1p,v1n) at=24.98u
-.meas tran out7a find v(outp,outn) at=24.98u
-.meas tran out7b find v(outp,outn) at=25.98u
+.meas tran in2a  find par('v(v1p)-v(v1n)') at=3.98u
+.meas tran in2b  find par('v(v1p)-v(v1n)') at=4.98u
+.meas tran out2a find par('v(outp)-v(outn)') at=4.98u
+.meas tran out2b find par('v(outp)-v(outn)') at=5.98u
+.meas tran in3a  find par('v(v1p)-v(v1n)') at=7.98u
+.meas tran in3b  find par('v(v1p)-v(v1n)') at=8.98u
+.meas tran out3a find par('v(outp)-v(outn)') at=8.98u
+.meas tran out3b find par('v(outp)-v(outn)') at=9.98u
+.meas tran in4a  find par('v(v1p)-v(v1n)') at=11.98u
+.meas tran in4b  find par('v(v1p)-v(v1n)') at=12.98u
+.meas tran out4a find par('v(outp)-v(outn)') at=12.98u
+.meas tran out4b find par('v(outp)-v(outn)') at=13.98u
+.meas tran in5a  find par('v(v1p)-v(v1n)') at=15.98u
+.meas tran in5b  find par('v(v1p)-v(v1n)') at=16.98u
+.meas tran out5a find par('v(outp)-v(outn)') at=16.98u
+.meas tran out5b find par('v(outp)-v(outn)') at=17.98u
+.meas tran in6a  find par('v(v1p)-v(v1n)') at=19.98u
+.meas tran in6b  find par('v(v1p)-v(v1n)') at=20.98u
+.meas tran out6a find par('v(outp)-v(outn)') at=20.98u
+.meas tran out6b find par('v(outp)-v(outn)') at=21.98u
+.meas tran in7a  find par('v(v1p)-v(v1n)') at=23.98u
+.meas tran in7b  find par('v(v1p)-v(v1n)') at=24.98u
+.meas tran out7a find par('v(outp)-v(outn)') at=24.98u
+.meas tran out7b find par('v(outp)-v(outn)') at=25.98u
 .meas tran err2 param='100*abs((out2a-out2b)/(in2a-in2b)/0.50-1)'
 .meas tran err3 param='100*abs((out3a-out3b)/(in3a-in3b)/0.75-1)'
 .meas tran err4 param='100*abs((out4a-out4b)/(in4a-in4b)/1.00-1)'
@@ -97,7 +97,7 @@ Cln   outn 0 1p
 
 .control
 set num_threads=1
-save v(v1p) v(v1n) v(outp) v(outn)
-tran 1n 26.1u
+tran 5n 26.1u
+quit
 .endc
 .end

@@ -81,9 +81,19 @@ meas tran ta2 when da2=0.05 cross=last
 meas tran tb1 when db1=0.05 cross=last
 meas tran tb2 when db2=0.05 cross=last
 
+* A core that never starts sits within 5 % of its own final current
+* from the outset, so a case counts as started only where both outputs
+* end above 0.3 uA, under half their slow-corner value. Otherwise its
+* figure is the whole time left in the run.
 let startup_us = 1e6*(max(ta1, ta2) - 1u)
+if (fa1 < 0.3u) | (fa2 < 0.3u)
+  let startup_us = 19
+end
 print startup_us
 let startup_us = 1e6*max(max(tb1, tb2) - 10u, 0)
+if (fb1 < 0.3u) | (fb2 < 0.3u)
+  let startup_us = 10
+end
 print startup_us
 let ib1_ua = 1e6*fa1
 let ib2_ua = 1e6*fa2

@@ -40,14 +40,16 @@ Cln   outn  0 1p
 Crdy  ready 0 10f
 
 * running power over the last full period, both supplies
-.meas tran power_w avg par('-(v(vdda)*i(vsa)+v(vddd)*i(vsd))') from=16u to=32u
-.meas tran power_uw param='power_w*1e6'
+.meas tran idda avg i(vsa) from=16u to=32u
+.meas tran iddd avg i(vsd) from=16u to=32u
+.meas tran power_uw param='-1e6*(vdd*idda+vddd*iddd)'
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vcm) v(ready) v(pd) v(xdut.p2) v(vdda) v(vddd) i(vsa) i(vsd)
-tran 1n 32.3u
+save v(outp) v(outn) v(vcm) v(ready) v(pd) v(xdut.p2) i(vsa) i(vsd)
+tran 5n 32.3u
 wrdata wave.txt v(outp)-v(outn) v(xdut.p2) v(ready)
 wrdata rest.txt v(outp) v(outn) v(vcm) v(ready) v(pd)
+quit
 .endc
 .end

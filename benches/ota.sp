@@ -58,13 +58,21 @@ rpd    pdx    pd    500
 rpdb   pdbx   pdb   500
 
 * ------------------------------------------------------------------
-* Open-loop copy: differential input sweep, 3 pF a side
+* Gain copy: resistive feedback sets the output, gain read at the pins
 * ------------------------------------------------------------------
 
+* The inverting 1 GOhm network places the outputs at each swing point,
+* and the open-loop gain is the ratio of the output to the input voltage
+* across the OTA pins in the .ac that follows, whatever the feedback. The
+* network loads each output with 2 GOhm, which costs under 0.1 dB.
 vid    id     0  dc 0 ac 1
-eip    dip    vcm  id 0  0.5
-ein    din    vcm  id 0  -0.5
-XDC    dip din dop don vcm ibdc p1s p1bs p2s p2bs low high low high vdc 0 daysine_ota
+eip    gip    vcm  id 0  0.5
+ein    gin    vcm  id 0  -0.5
+rgip   gip    dip  1g
+rgin   gin    din  1g
+rfbp   dop    dip  1g
+rfbn   don    din  1g
+XOL    dip din dop don vcm ibdc p1s p1bs p2s p2bs low high low high vdc 0 daysine_ota
 cdlp   dop    0  3p
 cdln   don    0  3p
 
@@ -73,8 +81,8 @@ cdln   don    0  3p
 * common-mode error, so a behavioural source sets exactly that through
 * 1 GOhm. This is a bench-only stand-in, too weak to matter above 1 kHz,
 * and the sense capacitors carry the common mode at the crossover.
-bcdc   sdc    0  v = v(xdc.vrep) + (v(dop) + v(don))/2 - v(vcm)
-rcdc   sdc    xdc.vctl  1g
+bcdc   sdc    0  v = v(xol.vrep) + (v(dop) + v(don))/2 - v(vcm)
+rcdc   sdc    xol.vctl  1g
 
 * ------------------------------------------------------------------
 * Transient copy: unity gain, real CMFB, then power-down
@@ -91,27 +99,51 @@ ctln   ton    0  3p
 .control
 set num_threads=1
 
-* DC gain at vcm and at 0.3 V and 0.6 V a side
-dc vid -25m 25m 5u
-let vod  = v(dop) - v(don)
-let gain = -deriv(vod)
-meas dc gain_vcm find gain when vod=0
-meas dc gain_p03 find gain when vod=0.6
-meas dc gain_n03 find gain when vod=-0.6
-meas dc gain_p06 find gain when vod=1.2
-meas dc gain_n06 find gain when vod=-1.2
-let gain_db = db(gain_vcm)
-let gain_swing_db = db(min(min(gain_p03, gain_n03), min(gain_p06, gain_n06)))
-print gain_db gain_swing_db
+* DC gain at vcm, at 0.3 V and 0.6 V a side, and at the swing edge
+* (0.65 V a side, 0.2 V and 1.5 V at vdda = 1.7 V)
+ac lin 1 10 10
+let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
+set gain_vcm = "$&gain"
+alter vid dc = -0.6
+ac lin 1 10 10
+let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
+set gain_p03 = "$&gain"
+alter vid dc = 0.6
+ac lin 1 10 10
+let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
+set gain_n03 = "$&gain"
+alter vid dc = -1.2
+ac lin 1 10 10
+let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
+set gain_p06 = "$&gain"
+alter vid dc = 1.2
+ac lin 1 10 10
+let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
+set gain_n06 = "$&gain"
+alter vid dc = -1.3
+ac lin 1 10 10
+let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
+set gain_p065 = "$&gain"
+alter vid dc = 1.3
+ac lin 1 10 10
+let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
+set gain_n065 = "$&gain"
+let gain_db = db($gain_vcm)
+let gain_swing_db = db(min(min($gain_p03, $gain_n03), min($gain_p06, $gain_n06)))
+let gain_p03_db = db($gain_p03)
+let gain_n03_db = db($gain_n03)
+let gain_p06_db = db($gain_p06)
+let gain_n06_db = db($gain_n06)
+let gain_edge_db = db(min($gain_p065, $gain_n065))
+print gain_db gain_swing_db gain_p03_db gain_n03_db gain_p06_db gain_n06_db gain_edge_db
 
-* unity-gain frequency at the balance point, 3 pF a side
-meas dc vid_bal find v(id) when vod=0
-alter vid dc = vid_bal
+* unity-gain frequency at vcm, 3 pF a side
+alter vid dc = 0
 ac dec 40 10k 1g
-let aod = v(dop) - v(don)
-let phase = 180 / pi * cph(-aod)
-meas ac ugf find frequency when vdb(aod)=0
-meas ac ugf_phase find phase when vdb(aod)=0
+let aol = (v(dop) - v(don)) / (v(dip) - v(din))
+let phase = 180 / pi * cph(-aol)
+meas ac ugf find frequency when vdb(aol)=0
+meas ac ugf_phase find phase when vdb(aol)=0
 let ugf_mhz = ugf / 1e6
 let ugf_margin_deg = 180 + ugf_phase
 print ugf_mhz ugf_margin_deg

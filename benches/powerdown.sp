@@ -52,6 +52,7 @@ Cln3  outn3 0 1p
 .control
 set num_threads=1
 save i(vsa1) i(vsa2) i(vsa3)
-tran 2n 6u
+tran 10n 6u
+quit
 .endc
 .end

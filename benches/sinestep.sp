@@ -69,7 +69,8 @@ Cln   outn 0 1p
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(p2) v(mark)
-tran 1n 33.1u
+tran 5n 33.1u
 wrdata wave.txt v(v1p)-v(v1n) v(p2) v(mark)
+quit
 .endc
 .end

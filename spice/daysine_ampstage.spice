@@ -42,11 +42,23 @@ XP1HB  p1   hold  p1hb  vdda vss daysine_nor2
 XP1R   p1b  hold  p1r   vdda vss daysine_nor2
 XP1RB  p1r  p1rb        vdda vss daysine_inv
 XP2H   p2b  hold  p2h   vdda vss daysine_nor2
-XP2HB  p2h  p2hb        vdda vss daysine_inv
 XP2AHB p2a  hold  p2ahb vdda vss daysine_nor2
 XCVH   p2b  holdb cvh   vdda vss daysine_nand2
 * CH leaves vcm on p1a, before CF and CS let go of the loop
 XHV    p1ab holdb hv    vdda vss daysine_nand2
+
+* output gate, closed 40 to 100 ns into p2 and opened with p2
+* OTA2 has no feedback in the non-overlap gap, and switch charge on
+* its input throws the output about 40 mV off for 30 ns at the start
+* of p2. The pins stay on their held level until the loop through CH
+* has settled, and let go at once when p2 ends.
+* weak pull-down, L = 12 um into 297 fF for the delay
+XMDN   odl  p2h  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=12   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP   odl  p2h  vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCDL   odl  vss  daysine_cu2
+XODL   odl  odok        vdda vss daysine_inv
+XOGB   p2h  odok  ogb   vdda vss daysine_nand2
+XOG    ogb  og          vdda vss daysine_inv
 
 * CS group decode: C1 samples v1 in p2, C2 opens first on p2a
 XC1SB1 g1 p2h  c1sb1  vdda vss daysine_nand2
@@ -137,10 +149,10 @@ XMRp     yp    hold  zp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.
 XMRn     yn    hold  zn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output gates, 2/4 um: under 1 ns against the 1 pF load
-XMOpn    zp    p2h   outp  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOpp    zp    p2hb  outp  vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOnn    zn    p2h   outn  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOnp    zn    p2hb  outn  vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOpn    zp    og    outp  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOpp    zp    ogb   outp  vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOnn    zn    og    outn  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOnp    zn    ogb   outn  vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output clamp to vcm while hold is high
 XMKp     outp  hold  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -220,4 +220,5 @@ def test_committed_sequencer_subcircuit():
         if "CLK_N" in ports[cell]:
             falling += 1
             assert nodes[ports[cell].index("CLK_N")] == "clk"
-    assert falling == 5
+    # pol, hold2, gain_q and ready sit on falling-edge flops
+    assert falling == 6

@@ -1,0 +1,163 @@
+=====================
+Daysine design review
+=====================
+
+1. Scope
+========
+
+The plan of the macro was reviewed before any circuit was drawn, by
+reading and arithmetic against the specification and the locked
+limits. A second reading of the plan found four more cases. Each
+finding below gives the failing case, its severity, the fix as built
+and the test or run that covers it. Where that run is not built yet,
+the row names the entry of the pending list that stands for it.
+
+2. First review of the plan
+===========================
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the feedback groups shorted in p1, the stage-1 offset
+       (3 to 5 mV, 1 sigma) reached the levels at 0.5 to 0.7 % of FS.
+     - serious
+     - In p1 the selected groups sit between the OTA1 input and vcm,
+       so the array stores the offset (correlated double sampling).
+       Levels are fitted with amplitude, phase and offset.
+     - sinestep bench, mismatch samples (sine_levels_mismatch)
+   * - R2
+     - Minimum-length pull-ups resting off in power-down leak
+       150 to 400 nA at the fast corner.
+     - serious
+     - Every vdda gate pull-up is pfet_01v8_hvt or long. CLKGEN delays
+       use L = 4 um inverters. The clock is gated on vddd ahead of its
+       shifter.
+     - powerdown bench at the fast corner (powerdown_current and its
+       stretch row)
+   * - R3
+     - vddd signals on vdda gates leave PMOS devices 0.2 V short of off.
+     - serious
+     - Every vddd signal reaches vdda through a cross-coupled shifter.
+     - powerdown bench with vddd at 1.7 and 1.9 V
+   * - R4
+     - Common-mode feedback needed 10 to 18 refreshes after sleep, with
+       3 cycles left before step 0.
+     - serious
+     - During hold the CMFB capacitors are precharged between vcm and a
+       replica of the control voltage. The replica is made inside each
+       OTA from its own bias branch, because the two OTAs run at
+       different currents. WAKE is 12 cycles.
+     - chip bench (wake_time) at every corner
+   * - R5
+     - The output clamp fought OTA2 while it amplified during wake.
+     - serious
+     - While hold2 is high OTA2 is in unity gain with CS, CF and CH at
+       vcm, the output gates are open and the pins are clamped. The
+       sequencer defines sel and pol in reset.
+     - chip bench (rest_at_common_mode)
+   * - R6
+     - Stability was planned at feedback 0.36, while the highest
+       feedback factors are 1 and about 0.85.
+     - serious
+     - Phase margin is judged at OTA1 in p1 reset and OTA2 in p2 hold,
+       beside the other phase of each stage.
+     - loop bench (stability rows) at every corner
+   * - R7
+     - The noise budget left out terms, 1 to 3 dB of margin left.
+     - minor
+     - Cu1 is 5 um x 5 um and Cu2 12 um x 12 um. The model is to carry
+       every sampling and reset event.
+     - model bench (snr), pending
+   * - R8
+     - 10 fF of array coupling across CF moves levels by 0.12 % of FS.
+     - serious if drawn so
+     - The model is to take each step's capacitances from the simulated
+       netlist. The array keeps input-side and output-side nets apart.
+     - model bench (model_agreement), pending with the layout
+   * - R9
+     - 54 dB of OTA gain gave 0.55 % gain error.
+     - minor
+     - OTA gain target 66 dB at vcm and 60 dB at 0.6 V per side at the
+       slow corner.
+     - ota bench, ampstage bench (amplitude_codes), chip bench
+   * - R10
+     - nfet_01v8 switches at vcm have no overdrive at the slow corner.
+     - minor
+     - Every switch that passes vcm or a virtual ground is
+       nfet_01v8_lvt. Output-side switches are transmission gates.
+     - sinestep bench at the slow corner
+   * - R11
+     - Releasing pd just before clk falls made a runt p1.
+     - minor
+     - The clock is gated by a latch clock gate on vddd that changes
+       only while clk is low. CLKGEN holds p2 off until the first p1.
+       The sequencer leaves reset through two flops on p1.
+     - clkgen bench (six release phases), seqbench pending
+   * - R12
+     - An asynchronous gain code switched a CS group during a transfer.
+     - minor
+     - gain_q is taken on the falling edge of p1 in step 0, so CS groups
+       change only before the p2 that samples step 0.
+     - seqbench pending; RTL simulation in Icarus recorded in the
+       README
+   * - R13
+     - Faults that rerun chip rows at every corner put CI near 30 min.
+     - minor
+     - Circuit faults aim at the short benches.
+     - CI wall time in the README
+
+3. Second review of the plan
+============================
+
+The four cases of the second reading are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At each p1 edge the discharged CF pulls the OTA2 output about
+       40 % towards vcm for about 200 ns, while each level must be held
+       for the whole period.
+     - serious
+     - The pins follow OTA2 only in p2, through transmission gates,
+       and hold their level on the load in p1.
+     - chip bench, project row flat_output (chip.flat_error_pct)
+   * - S2
+     - A model built from stage 1 alone cannot see OTA2 compression at
+       0.6 V per side, so the harmonics row could pass wrongly.
+     - serious
+     - The model is to take the code-7 output levels of stage 2, or
+       OTA2 gain against swing, from a transistor bench at each corner,
+       and compute harmonics at the macro output.
+     - model bench (harmonics), pending
+   * - S3
+     - The clock shifter kept switching in power-down while the module
+       clock ran, and the powerdown bench left clk undefined.
+     - serious
+     - clk is gated with pd on vddd ahead of its shifter. The powerdown
+       bench runs clk at 1 MHz, parked low and parked high.
+     - powerdown bench
+   * - S4
+     - hold was still high in step 0, so the first level was lost and
+       ready marked a bad period.
+     - serious
+     - hold1 releases stage 1 at the start of step 0 and hold2 releases
+       stage 2 and the clamp just after p1 falls in step 0. ready rises
+       one cycle later. wake_time is measured on the period that ready
+       marks.
+     - chip bench (wake_time, function rows)
