@@ -73,7 +73,7 @@ itdn   0      ndn  dc 0 ac 0
 * The switched-capacitor CMFB has no DC operating point of its own. In
 * its steady state the control node sits at the replica plus the output
 * common-mode error, so a behavioural source sets exactly that through
-* 1 GOhm, a bench-only stand-in whose pole lies near 200 Hz, four decades
+* 1 GOhm, a bench-only stand-in whose pole lies near 200 Hz, over three decades
 * below the common-mode crossover. The capacitors cv* short the control
 * node in the open-loop run of the common-mode measurement and are
 * negligible otherwise.
@@ -356,6 +356,21 @@ let reset_pm_deg = 180 + reset_ph
 let step0_pm_deg = 180 + step0_ph
 let hold_pm_deg = 180 + hold_ph
 let code2_pm_deg = 180 + code2_ph
+
+* A loop gain that is not positive at 1 kHz means positive feedback there,
+* and a margin read at the crossover would mean nothing: it is set to 0.
+if abs(ta_ph[0]) > 90
+  let reset_pm_deg = 0
+end
+if abs(tb_ph[0]) > 90
+  let step0_pm_deg = 0
+end
+if abs(tc_ph[0]) > 90
+  let hold_pm_deg = 0
+end
+if abs(td_ph[0]) > 90
+  let code2_pm_deg = 0
+end
 let reset_fc_mhz = reset_fc / 1e6
 let step0_fc_mhz = step0_fc / 1e6
 let hold_fc_mhz = hold_fc / 1e6
@@ -414,6 +429,18 @@ let reset_cm_pm_deg = 180 + reset_cm_ph
 let step0_cm_pm_deg = 180 + step0_cm_ph
 let hold_cm_pm_deg = 180 + hold_cm_ph
 let code2_cm_pm_deg = 180 + code2_cm_ph
+if abs(cma_ph[0]) > 90
+  let reset_cm_pm_deg = 0
+end
+if abs(cmb_ph[0]) > 90
+  let step0_cm_pm_deg = 0
+end
+if abs(cmc_ph[0]) > 90
+  let hold_cm_pm_deg = 0
+end
+if abs(cmd_ph[0]) > 90
+  let code2_cm_pm_deg = 0
+end
 let reset_cm_fc_mhz = reset_cm_fc / 1e6
 let step0_cm_fc_mhz = step0_cm_fc / 1e6
 let hold_cm_fc_mhz = hold_cm_fc / 1e6
