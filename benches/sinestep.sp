@@ -59,7 +59,7 @@ Ib1   vdda ib1 1u
 Ib2   vdda ib2 1.2u
 Xss   refp refn vcm v1p v1n s1 s2 s3 s4 pol hold1 ib1
 +     p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vdda vdda 0 daysine_sinestep
-Xas   v1p v1n vcm outp outn vdda vdda vdda hold2 ib2
+Xas   v1p v1n vcm outp outn vdda vdda vdda hold2 0 ib2
 +     p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vdda vdda 0 daysine_ampstage
 Cwv1p v1p 0 40f
 Cwv1n v1n 0 40f

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .levels import WaveError, analyse, crossings
+from .levels import WaveError, analyse, crossings, figure_lines
 
 # sample pairs that the sequence holds at one level (steps 3-4, 11-12)
 EQUAL_STEPS = ((3, 4), (11, 12))
@@ -77,16 +77,9 @@ def main(arguments=None):
         print(f"chip: {error}", file=sys.stderr)
         return 1
 
-    print(f"level_error_pct = {result.worst_pct:.4f}")
-    print(f"amplitude_vpk = {result.amplitude:.6f}")
-    print(f"offset_mv = {1e3 * result.offset:.4f}")
+    print("\n".join(figure_lines(result, release=release, limit=options.limit)))
     print(f"rest_error_mv = {1e3 * rest:.4f}")
     print(f"flat_error_pct = {flat:.4f}")
-    if result.worst_pct <= options.limit:
-        print(f"wake_us = {1e6 * (result.times[-1] - release):.4f}")
-    else:
-        print(f"first period misses the limit: level {result.worst_level} is "
-              f"{result.errors_pct[result.worst_level]:+.4f} % of FS against {options.limit} %")
     return 0
 
 

@@ -175,6 +175,21 @@ def analyse(path, guard=GUARD):
     return find_levels(*read_wave(path), guard=guard)
 
 
+def figure_lines(result, name="level_error_pct", release=None, limit=None):
+    """The figures as 'name = value' lines; wake_us only where the period meets the limit."""
+    lines = [f"{name} = {result.worst_pct:.4f}",
+             f"amplitude_vpk = {result.amplitude:.6f}",
+             f"offset_mv = {1e3 * result.offset:.4f}",
+             f"phase_deg = {round(math.degrees(result.phase), 4) + 0.0:.4f}"]
+    if limit is not None:
+        if result.worst_pct <= limit:
+            lines.append(f"wake_us = {1e6 * (result.times[-1] - release):.4f}")
+        else:
+            lines.append(f"first period misses the limit: level {result.worst_level} is "
+                         f"{result.errors_pct[result.worst_level]:+.4f} % of FS against {limit} %")
+    return lines
+
+
 # ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
@@ -200,16 +215,7 @@ def main(arguments=None):
         print(f"levels: {error}", file=sys.stderr)
         return 1
 
-    print(f"{options.name} = {result.worst_pct:.4f}")
-    print(f"amplitude_vpk = {result.amplitude:.6f}")
-    print(f"offset_mv = {1e3 * result.offset:.4f}")
-    print(f"phase_deg = {round(math.degrees(result.phase), 4) + 0.0:.4f}")
-    if options.limit is not None:
-        if result.worst_pct <= options.limit:
-            print(f"wake_us = {1e6 * (result.times[-1] - options.release):.4f}")
-        else:
-            print(f"first period misses the limit: level {result.worst_level} is "
-                  f"{result.errors_pct[result.worst_level]:+.4f} % of FS against {options.limit} %")
+    print("\n".join(figure_lines(result, options.name, options.release, options.limit)))
     return 0
 
 

@@ -72,3 +72,95 @@ capped the internal step at 1 ns over 32 us, and the second pass of
 failure 7 came on top. The benches now give 5 ns, which leaves the
 step to the truncation error control and keeps every switching edge as
 a breakpoint.
+
+9. Kit flops miscounted in the chip bench
+=========================================
+
+In the first chip runs the sequencer's count skipped and repeated
+values and ready never rose, although the same netlist counted right
+in a bench of its own. Its clock there is p1 from CLKGEN, whose edges
+fall between the source breakpoints, and the trapezoidal integration
+let a flop's output fall 1 ns before its clock edge. The trapezoidal
+rule with a 2 ns step limit failed the same way, while the gear method
+at the same tolerances counted correctly in 8 us of the chip bench.
+Every simulation now runs with method=gear.
+
+10. OTA1 too slow for the transfer
+==================================
+
+The first plain folded cascode (16 uA tail, 6 uA branches) slewed at
+about 1 V/us and settled with a 90 ns time constant, so the stage-1
+levels came out up to 3 % of FS low. Its output branches could source
+only their own 6 uA, and the lvt pair ran at gm/Id 14 to 17 into
+3.5 pF. The core became a recycling folded cascode with 1:4 mirrors,
+which doubles Gm and the slew current at the same supply current.
+
+11. Common-mode loop slower than the differential loop
+======================================================
+
+Step 0 kept a 0.76 % tail because the common-mode loop was four times
+slower than the differential one, with 2.2 pF of sink gate on the
+control node. Common-mode control moved to short PMOS load fingers and
+the sense capacitors grew to 3 Cu1 a side.
+
+12. Tail in triode at the slow corner
+=====================================
+
+With an input pair 1 um long the tail had 0.13 V across it at the slow
+corner, so its current followed the input common mode, which the
+recycling mirrors turned into positive common-mode feedback. The loop
+bench reported 433 deg at the time. The pair was shortened to 0.5 um,
+which leaves 0.28 V, and the loop bench now gives a margin of 0 where
+the loop gain at 1 kHz is not positive.
+
+13. Recycling branches starved
+==============================
+
+With 1:3 mirrors, channel-length modulation left 4 uA in the cascode
+branches and step 0 settled only to 0.35 %. The mirror ratio is 1:4.
+
+14. OTA bias slow out of power-down
+===================================
+
+vbp took about 3 us to come down from vdda (0.5 uA into 3.5 pF of tail
+gate), so hold fell while the OTA was still off its bias. The PMOS
+units were shrunk to 4/1 and the master branches carry 1 uA.
+
+15. Malformed junction areas
+============================
+
+A generated OTA netlist ran parameters together (ad=0.1218as=0.1218),
+and ngspice read the junction areas wrongly without a warning. Every
+parameter is now separated.
+
+16. Loop break by L and C
+=========================
+
+A 1 MH and 1 F loop break gave erratic AC results from an
+ill-conditioned matrix. The loop bench uses double injection at the OTA
+output pins instead, checked against a toy loop with a known answer.
+
+17. Amplitude stage output dip at the start of p2
+=================================================
+
+Between two equal levels the output fell 38 mV (3.2 % of FS) for about
+25 ns at every p2 edge. OTA2 has no feedback in the non-overlap gap,
+and switch charge on its input throws its output off before CH closes
+the loop again. The output gates now close only 40 to 100 ns into p2,
+through a slow inverter, and open promptly when p2 ends.
+
+18. Amplitude bench stimulus changed at the sampling edge
+=========================================================
+
+The first ampstage run gave a 1.7 % gain error at every code. The
+staircase source in the bench began to return to vcm exactly as p2
+ended, so CS sampled a lower level than the one measured. The source
+now holds its level 20 ns into p1, as stage 1 does.
+
+19. Bias start-up bench passed a dead core
+==========================================
+
+With the start-up injector disconnected, the bias outputs stayed at
+about 2 pA, which is within 5 % of their own final value from the
+start, so the bench reported a start-up time of 6 ns. A case now counts
+as started only where both outputs end above 0.3 uA.

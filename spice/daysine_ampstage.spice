@@ -30,7 +30,7 @@ X2 top bot daysine_cu2_2
 * to vcm. The pins follow OTA2 only in p2: in the first ns of p1 the
 * discharged CF pulls the OTA2 output towards vcm before the loop
 * recovers, and the pins hold their level on the load meanwhile.
-.subckt daysine_ampstage v1p v1n vcm outp outn g1 g2 g4 hold ib
+.subckt daysine_ampstage v1p v1n vcm outp outn g1 g2 g4 hold mute ib
 + p1 p1b p1a p1ab p2 p2b p2a p2ab pd pdb vdda vss
 
 * OTA2, inverting on each half
@@ -44,8 +44,16 @@ XP1RB  p1r  p1rb        vdda vss daysine_inv
 XP2H   p2b  hold  p2h   vdda vss daysine_nor2
 XP2AHB p2a  hold  p2ahb vdda vss daysine_nor2
 XCVH   p2b  holdb cvh   vdda vss daysine_nand2
+XCVHB  cvh  cvhb        vdda vss daysine_inv
 * CH leaves vcm on p1a, before CF and CS let go of the loop
 XHV    p1ab holdb hv    vdda vss daysine_nand2
+
+* pin control: mute keeps the pins clamped to vcm after hold falls,
+* until the first level is ready
+XMUB   mute muteb       vdda vss daysine_inv
+XCLG   holdb muteb clg  vdda vss daysine_nand2
+XP2HI  p2h  p2hi        vdda vss daysine_inv
+XP2HM  p2hi mute  p2hm  vdda vss daysine_nor2
 
 * output gate, closed 40 to 100 ns into p2 and opened with p2
 * OTA2 has no feedback in the non-overlap gap, and switch charge on
@@ -53,29 +61,32 @@ XHV    p1ab holdb hv    vdda vss daysine_nand2
 * of p2. The pins stay on their held level until the loop through CH
 * has settled, and let go at once when p2 ends.
 * weak pull-down, L = 12 um into 297 fF for the delay
-XMDN   odl  p2h  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=12   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDP   odl  p2h  vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN   odl  p2hm vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=12   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDP   odl  p2hm vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCDL   odl  vss  daysine_cu2
 XODL   odl  odok        vdda vss daysine_inv
-XOGB   p2h  odok  ogb   vdda vss daysine_nand2
+XOGB   p2hm odok  ogb   vdda vss daysine_nand2
 XOG    ogb  og          vdda vss daysine_inv
 
 * CS group decode: C1 samples v1 in p2, C2 opens first on p2a
 XC1SB1 g1 p2h  c1sb1  vdda vss daysine_nand2
 XC1S1  c1sb1 c1s1    vdda vss daysine_inv
 XC1V1  g1 p1hb c1v1   vdda vss daysine_nand2
+XC1V1B c1v1 c1v1b     vdda vss daysine_inv
 XC2V1  g1 p2ahb c2v1  vdda vss daysine_nand2
 XC2YB1 g1 p1r  c2yb1  vdda vss daysine_nand2
 XC2Y1  c2yb1 c2y1    vdda vss daysine_inv
 XC1SB2 g2 p2h  c1sb2  vdda vss daysine_nand2
 XC1S2  c1sb2 c1s2    vdda vss daysine_inv
 XC1V2  g2 p1hb c1v2   vdda vss daysine_nand2
+XC1V2B c1v2 c1v2b     vdda vss daysine_inv
 XC2V2  g2 p2ahb c2v2  vdda vss daysine_nand2
 XC2YB2 g2 p1r  c2yb2  vdda vss daysine_nand2
 XC2Y2  c2yb2 c2y2    vdda vss daysine_inv
 XC1SB4 g4 p2h  c1sb4  vdda vss daysine_nand2
 XC1S4  c1sb4 c1s4    vdda vss daysine_inv
 XC1V4  g4 p1hb c1v4   vdda vss daysine_nand2
+XC1V4B c1v4 c1v4b     vdda vss daysine_inv
 XC2V4  g4 p2ahb c2v4  vdda vss daysine_nand2
 XC2YB4 g4 p1r  c2yb4  vdda vss daysine_nand2
 XC2Y4  c2yb4 c2y4    vdda vss daysine_inv
@@ -87,12 +98,14 @@ XCS1p    c21p c11p daysine_cu2
 XMS1pn   c11p  c1s1  v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMS1pp   c11p  c1sb1 v1p   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV1p    c11p  c1v1  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMV1px   c11p  c1v1b vcm   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW1p    c21p  c2v1  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMY1p    c21p  c2y1  yp    vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCS1n    c21n c11n daysine_cu2
 XMS1nn   c11n  c1s1  v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMS1np   c11n  c1sb1 v1n   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV1n    c11n  c1v1  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMV1nx   c11n  c1v1b vcm   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW1n    c21n  c2v1  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMY1n    c21n  c2y1  yn    vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * CS group g2
@@ -100,12 +113,14 @@ XCS2p    c22p c12p daysine_cu2_2
 XMS2pn   c12p  c1s2  v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS2pp   c12p  c1sb2 v1p   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMV2p    c12p  c1v2  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV2px   c12p  c1v2b vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMW2p    c22p  c2v2  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMY2p    c22p  c2y2  yp    vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCS2n    c22n c12n daysine_cu2_2
 XMS2nn   c12n  c1s2  v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS2np   c12n  c1sb2 v1n   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMV2n    c12n  c1v2  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMV2nx   c12n  c1v2b vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMW2n    c22n  c2v2  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMY2n    c22n  c2y2  yn    vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * CS group g4
@@ -113,12 +128,14 @@ XCS4p    c24p c14p daysine_cu2_4
 XMS4pn   c14p  c1s4  v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS4pp   c14p  c1sb4 v1p   vdda  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMV4p    c14p  c1v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMV4px   c14p  c1v4b vcm   vdda  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW4p    c24p  c2v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMY4p    c24p  c2y4  yp    vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCS4n    c24n c14n daysine_cu2_4
 XMS4nn   c14n  c1s4  v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS4np   c14n  c1sb4 v1n   vdda  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMV4n    c14n  c1v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMV4nx   c14n  c1v4b vcm   vdda  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW4n    c24n  c2v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMY4n    c24n  c2y4  yn    vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -129,12 +146,14 @@ XMF1Vp   f1p   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.
 XMF2pn   f2p   p1r   zp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF2pp   f2p   p1rb  zp    vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF2Vp   f2p   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF2Vpx  f2p   cvhb  vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCFn     f1n f2n daysine_cu2_4
 XMF1n    f1n   p1r   yn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF1Vn   f1n   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF2nn   f2n   p1r   zn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF2np   f2n   p1rb  zn    vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF2Vn   f2n   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF2Vnx  f2n   cvhb  vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CH, 4 units: output to vcm in p1, OTA2 input to output in p2
 XCHp     h1p zp daysine_cu2_4
@@ -154,9 +173,9 @@ XMOpp    zp    ogb   outp  vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.
 XMOnn    zn    og    outn  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOnp    zn    ogb   outn  vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output clamp to vcm while hold is high
-XMKp     outp  hold  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn     outn  hold  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output clamp to vcm while hold or mute is high
+XMKp     outp  clg   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKn     outn  clg   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire and bottom-plate estimates: 10 fF per Cu2 bottom plate
 Cwyp   yp   vss 30f

@@ -28,6 +28,7 @@ XLH2  hold2 h2a   h2ab  vddd vdda vss daysine_lshift
 XLG1  gainq0 g1a  g1ab  vddd vdda vss daysine_lshift
 XLG2  gainq1 g2a  g2ab  vddd vdda vss daysine_lshift
 XLG4  gainq2 g4a  g4ab  vddd vdda vss daysine_lshift
+XLRD  ready  rdya rdyab vddd vdda vss daysine_lshift
 
 * phases
 XCLK  clka pda p1 p1b p1a p1ab p2 p2b p2a p2ab vdda vss daysine_clkgen
@@ -41,7 +42,7 @@ XSEQ  p1d pd gain0 gain1 gain2 sel1 sel2 sel3 sel4 pol hold1 hold2
 XBIAS ib1 ib2 pda pdab vdda vss daysine_bias
 XSS   refp refn vcm v1p v1n s1 s2 s3 s4 pola h1a ib1
 +     p1 p1b p1a p1ab p2 p2b p2a p2ab pda pdab vdda vss daysine_sinestep
-XAS   v1p v1n vcm outp outn g1a g2a g4a h2a ib2
+XAS   v1p v1n vcm outp outn g1a g2a g4a h2a rdyab ib2
 +     p1 p1b p1a p1ab p2 p2b p2a p2ab pda pdab vdda vss daysine_ampstage
 
 * wire estimates between blocks
