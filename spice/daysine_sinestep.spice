@@ -139,9 +139,10 @@ XBV4B bv4 bv4b        vdda vss daysine_inv
 XBO4B s4 p2h bo4b      vdda vss daysine_nand2
 XBO4  bo4b bo4         vdda vss daysine_inv
 
-* OTA1 reset, lvt because both ends sit at vcm (R10)
-XMRp     xp    rst   v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRn     xn    rst   v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* OTA1 reset, lvt because both ends sit at vcm (R10); 6 um keeps its
+* pole with the 12.7 pF input load above the reset-loop crossover
+XMRp     xp    rst   v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMRn     xn    rst   v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * input capacitors, top plate on the OTA input
 XCINp    xp bp daysine_cu1_44
@@ -152,81 +153,82 @@ XMAPn    bp    rp    refp  vss   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.
 XMAPp    bp    rpb   refp  vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMBPn    bp    rn    refn  vss   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMBPp    bp    rnb   refn  vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMCPv    bp    cv    vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMCPvx   bp    cvb   vcm   vdda  sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCPv    bp    cv    vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCPvx   bp    cvb   vcm   vdda  sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMANn    bn    rp    refn  vss   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMANp    bn    rpb   refn  vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMBNn    bn    rn    refp  vss   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMBNp    bn    rnb   refp  vdda  sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMCNv    bn    cv    vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMCNvx   bn    cvb   vcm   vdda  sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCNv    bn    cv    vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCNvx   bn    cvb   vcm   vdda  sky130_fd_pr__pfet_01v8     w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * feedback groups, each switched on both plates and parked at vcm
 * when unselected. B plates return to vcm through transmission gates,
 * because at ss, -40 C an lvt NMOS alone is in subthreshold for the
 * plate voltages above vcm and left 30 to 60 mV at the end of p1.
-* Series switches scale with the group (about 30 um per nF) so every
-* group settles with the same time constant.
+* Plate switches scale with the group, 1.2 um of lvt per pF, which is
+* about 15 ns at ss, -40 C where the lvt device passes vcm at 18 kOhm
+* per um, so every group settles with the same time constant.
 * group s1, 127 units
 XCF1p    a1p b1p daysine_cu1_127
-XMX1p    a1p   s1x   xp    vss   sky130_fd_pr__nfet_01v8_lvt w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX1p    a1p   s1x   xp    vss   sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMV1p    a1p   s1b   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1p    b1p   bv1   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB1px   b1p   bv1b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN1p    b1p   bo1   v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1p    b1p   bo1b  v1p   vdda  sky130_fd_pr__pfet_01v8     w=8.0  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB1p    b1p   bv1   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB1px   b1p   bv1b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=16   l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN1p    b1p   bo1   v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1p    b1p   bo1b  v1p   vdda  sky130_fd_pr__pfet_01v8     w=16   l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCF1n    a1n b1n daysine_cu1_127
-XMX1n    a1n   s1x   xn    vss   sky130_fd_pr__nfet_01v8_lvt w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMX1n    a1n   s1x   xn    vss   sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMV1n    a1n   s1b   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB1n    b1n   bv1   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB1nx   b1n   bv1b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN1n    b1n   bo1   v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP1n    b1n   bo1b  v1n   vdda  sky130_fd_pr__pfet_01v8     w=8.0  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB1n    b1n   bv1   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB1nx   b1n   bv1b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=16   l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN1n    b1n   bo1   v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1n    b1n   bo1b  v1n   vdda  sky130_fd_pr__pfet_01v8     w=16   l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * group s2, 23 units
 XCF2p    a2p b2p daysine_cu1_23
-XMX2p    a2p   s2x   xp    vss   sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMX2p    a2p   s2x   xp    vss   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMV2p    a2p   s2b   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2p    b2p   bv2   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2px   b2p   bv2b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN2p    b2p   bo2   v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMP2p    b2p   bo2b  v1p   vdda  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB2p    b2p   bv2   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB2px   b2p   bv2b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN2p    b2p   bo2   v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP2p    b2p   bo2b  v1p   vdda  sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCF2n    a2n b2n daysine_cu1_23
-XMX2n    a2n   s2x   xn    vss   sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XMX2n    a2n   s2x   xn    vss   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMV2n    a2n   s2b   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2n    b2n   bv2   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2nx   b2n   bv2b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN2n    b2n   bo2   v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMP2n    b2n   bo2b  v1n   vdda  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB2n    b2n   bv2   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMB2nx   b2n   bv2b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN2n    b2n   bo2   v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP2n    b2n   bo2b  v1n   vdda  sky130_fd_pr__pfet_01v8     w=3.0  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * group s3, 7 units
 XCF3p    a3p b3p daysine_cu1_7
-XMX3p    a3p   s3x   xp    vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMX3p    a3p   s3x   xp    vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMV3p    a3p   s3b   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB3p    b3p   bv3   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB3px   b3p   bv3b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN3p    b3p   bo3   v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP3p    b3p   bo3b  v1p   vdda  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMB3p    b3p   bv3   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB3px   b3p   bv3b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3p    b3p   bo3   v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP3p    b3p   bo3b  v1p   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCF3n    a3n b3n daysine_cu1_7
-XMX3n    a3n   s3x   xn    vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMX3n    a3n   s3x   xn    vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMV3n    a3n   s3b   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB3n    b3n   bv3   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB3nx   b3n   bv3b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN3n    b3n   bo3   v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP3n    b3n   bo3b  v1n   vdda  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMB3n    b3n   bv3   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMB3nx   b3n   bv3b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3n    b3n   bo3   v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP3n    b3n   bo3b  v1n   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * group s4, 39 units
 XCF4p    a4p b4p daysine_cu1_39
-XMX4p    a4p   s4x   xp    vss   sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMX4p    a4p   s4x   xp    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMV4p    a4p   s4b   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB4p    b4p   bv4   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82
-XMB4px   b4p   bv4b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
-XMN4p    b4p   bo4   v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMP4p    b4p   bo4b  v1p   vdda  sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMB4p    b4p   bv4   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMB4px   b4p   bv4b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN4p    b4p   bo4   v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMP4p    b4p   bo4b  v1p   vdda  sky130_fd_pr__pfet_01v8     w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XCF4n    a4n b4n daysine_cu1_39
-XMX4n    a4n   s4x   xn    vss   sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMX4n    a4n   s4x   xn    vss   sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMV4n    a4n   s4b   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB4n    b4n   bv4   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82
-XMB4nx   b4n   bv4b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
-XMN4n    b4n   bo4   v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMP4n    b4n   bo4b  v1n   vdda  sky130_fd_pr__pfet_01v8     w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMB4n    b4n   bv4   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMB4nx   b4n   bv4b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN4n    b4n   bo4   v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMP4n    b4n   bo4b  v1n   vdda  sky130_fd_pr__pfet_01v8     w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 
 * wire and bottom-plate estimates: 1 fF per unit on B plates, 0.2 fF
