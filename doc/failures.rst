@@ -164,3 +164,31 @@ With the start-up injector disconnected, the bias outputs stayed at
 about 2 pA, which is within 5 % of their own final value from the
 start, so the bench reported a start-up time of 6 ns. A case now counts
 as started only where both outputs end above 0.3 uA.
+
+20. vcm kicked by the switch gates
+==================================
+
+With the plate switches widened, the chip bench measured 20 mV between
+the outputs and vcm during wake. The outputs were quiet; vcm itself
+dipped for 0.1 ns at each phase edge, because the switch gates couple
+into it and only 200 fF of wire sat on the node behind the 100 Ohm
+source. The top level now carries 4.75 pF of MIM decoupling on vcm.
+
+21. Output common mode off vcm after hold
+=========================================
+
+With hold2 released the pins followed OTA2, whose output common mode
+sits 20 to 40 mV above vcm where the CMFB replica differs from the
+running control voltage. The pins are now held by the clamp until
+ready rises (mute), so they leave vcm only with the first level.
+
+22. Sequencer flop flips at the fast corner
+===========================================
+
+At ff, 85 C, 1.9 V the chip bench ends with ready a cycle late and only
+15 levels in the run. In a 5 us scratch run the count flop changed
+state within one 0.2 ns time step while its clock stood still, 1 ns
+before the clock edge. The same happened with vntol 1e-7 and with
+maxord 2, and not with reltol 1e-5, which costs three times the CPU
+time. It is not mended yet, and the rows of the chip bench are on the
+pending list for that corner.

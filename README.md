@@ -82,7 +82,57 @@ clamped to vcm.
 
 ## 4. Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run` of 2026-12-22 on commit 58d42e9, on the schematic netlists with
+estimated wire loads. The sine-step stage is not drawn yet, so no
+figure comes from an extracted layout, and the model rows have no bench
+yet. A blank cell was not measured, and every miss is listed in
+signoff/pending. The limits are the specification's.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| sine_levels (% of FS) | at most 0.5 | 0.1008 | 0.0992 | 0.0994 |
+| sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | 0.0978 to 0.1080 | | |
+| amplitude_codes (%) | at most 1 | 0.1217 | 0.1492 | 0.1309 |
+| amplitude_codes_mismatch, 5 samples (%) | at most 1 | 0.1183 to 0.1586 | | |
+| function_typical (% of FS) | at most 0.5 | 0.0959 | | |
+| chip level error, every corner (% of FS) | information | 0.0959 | 0.4900 | no figure |
+| function_corners (V) | 1.164 to 1.236 | 1.2055 | 1.2031 | no figure |
+| rest_at_common_mode (mV) | at most 10 | 2.51 | 4.11 | no figure |
+| wake_time (us) | at most 40 | 31.26 | 31.26 | no figure |
+| running_power (uW) | at most 180 | 132.1 | | |
+| powerdown_current, vddd 1.7 and 1.9 V (nA) | at most 200 | | | 6.19 |
+| powerdown_current_stretch (nA) | at most 50 (stretch) | | | 6.19 |
+| stability_sinestep (deg) | at least 60 | 87.5 | 96.1 | 85.2 |
+| stability_amplitude (deg) | at least 60 | 74.1 | 82.5 | 72.7 |
+| stability_common_mode (deg) | at least 45 | 81.8 | 82.7 | 82.6 |
+| bias_startup, release and supply ramp (us) | at most 5 | 0.95, 0 | 1.24, 0 | 0.74, 0 |
+| harmonics, snr, model_agreement | 50 dB, 64 dB, 0.1 % | model not built | | |
+| sequencer_bench, _reset, _routed, _slack | 0, 0, 0, 0 ns | not built | | |
+
+The project adds rows of its own for plan targets and review cases, in
+the same run.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| ota_gain (dB) | at least 66 | 71.6 | 71.8 | 70.9 |
+| ota_gain_swing (dB) | at least 60 | 64.4 | 63.5 | 65.1 |
+| clock_gap (ns) | at least 3 | 7.20 | 8.00 | 6.56 |
+| clock_advance (ns) | at least 1.5 | 10.29 | 12.66 | 8.62 |
+| flat_output (% of FS) | at most 0.5 | 0.246 | 0.174 | no figure |
+
+At the fast corner the chip bench gives no figure. A flop of the
+sequencer changes state between clock edges in ngspice, ready rises a
+cycle late, and only 15 levels of the first period fit in the run. The
+same netlist counts correctly at tt and slow, and at fast over 5 us
+with reltol 1e-5, so this is taken as a simulator fault until a longer
+run at the tighter tolerance shows otherwise. The chip output at the
+typical corner is plotted in doc/chip_tt.png, made by `make chip` from
+the same netlist.
+
+The stage-level figures against the plan's targets were read from the
+same run's logs: OTA open-loop gain 71.6 dB at tt, unity-gain frequency
+10.9 MHz into 3 pF, OTA1 supply current 29.7 uA and OTA2 35.7 uA at tt,
+bias start-up 1.24 us at the slow corner.
 
 ## 5. Use
 
@@ -125,4 +175,21 @@ The source tree is laid out as follows.
 
 ## 7. Benches
 
-BENCH_TABLE
+Each bench is a plain ngspice deck in benches/, run by `signoff` at
+each corner with one thread. The CPU times are the wall times of the
+same `signoff run` of 2026-12-22 on commit 58d42e9, with eight runs sharing eight cores.
+
+| Bench | Contents | Rows | Time a run |
+|---|---|---|---|
+| sinestep | stage 1 with the clock path, refs through 1 kOhm, loaded by stage 2 at code 7, two periods | sine_levels, sine_levels_mismatch | 4.8 to 5.2 min |
+| ampstage | stage 2 fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.7 to 1.9 min |
+| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2 | stability rows | 4 to 8 s |
+| ota | open-loop gain, swing gain, unity-gain frequency, current, leakage | ota_gain, ota_gain_swing | 4 to 5 s |
+| bias | pd release from all-zero nodes and a 10 us supply ramp, loaded by two OTAs | bias_startup | 13 to 15 s |
+| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 27 to 30 s |
+| powerdown | three sleeping macros with clk running, parked low and parked high | powerdown_current and its stretch | 2.2 min |
+| chip | daysine_top with the sequencer as kit cells, 31.5 us from pd release | function rows, rest, wake, power, flat_output | 12.7 to 15.2 min |
+
+The chip bench exceeds the plan's 8 min and the sinestep bench its
+3 min; both are on the pending list. The whole `signoff run` took
+22 min of wall time on eight cores.
