@@ -61,8 +61,9 @@ The findings of the first review are listed in the following table.
      - The output clamp fought OTA2 while it amplified during wake.
      - serious
      - While hold2 is high OTA2 is in unity gain with CS, CF and CH at
-       vcm, the output gates are open and the pins are clamped. The
-       sequencer defines sel and pol in reset.
+       vcm, the output gates are open and the pins are clamped, and
+       the clamp stays on until ready rises. The sequencer defines sel
+       and pol in reset.
      - chip bench (rest_at_common_mode)
    * - R6
      - Stability was planned at feedback 0.36, while the highest
@@ -134,8 +135,9 @@ The four cases of the second reading are listed in the following table.
        40 % towards vcm for about 200 ns, while each level must be held
        for the whole period.
      - serious
-     - The pins follow OTA2 only in p2, through transmission gates,
-       and hold their level on the load in p1.
+     - The pins follow OTA2 only from 40 to 100 ns into p2 until p2
+       ends, through transmission gates, and hold their level on the
+       load otherwise.
      - chip bench, project row flat_output (chip.flat_error_pct)
    * - S2
      - A model built from stage 1 alone cannot see OTA2 compression at

@@ -178,7 +178,7 @@ source. The top level now carries 4.75 pF of MIM decoupling on vcm.
 =========================================
 
 With hold2 released the pins followed OTA2, whose output common mode
-sits 20 to 40 mV above vcm where the CMFB replica differs from the
+sat 30 to 40 mV above vcm in the first chip runs where the CMFB replica differs from the
 running control voltage. The pins are now held by the clamp until
 ready rises (mute), so they leave vcm only with the first level.
 
