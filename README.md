@@ -192,4 +192,5 @@ same `signoff run` of 2026-12-22 on commit 58d42e9, with eight runs sharing eigh
 
 The chip bench exceeds the plan's 8 min and the sinestep bench its
 3 min; both are on the pending list. The whole `signoff run` took
-22 min of wall time on eight cores.
+22 min of wall time on eight cores, and the whole CI (.ci/run on a
+clean clone, with `make test`) 25 min, both on 2026-12-22.
