@@ -53,6 +53,7 @@ Rh2   h2src hold2 1k
 * ------------------------------------------------------------------
 * Stage 2 with its pin loads
 * ------------------------------------------------------------------
+* bias current as BIAS delivers it at tt; the chip bench includes BIAS
 Ib2   vdda ib2 1.2u
 Xas   v1p v1n vcm outp outn g1 g2 g4 hold2 0 ib2
 +     p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vdda vdda 0 daysine_ampstage

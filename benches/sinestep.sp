@@ -55,6 +55,8 @@ Vmark mark 0 pwl(0 0 17.1u 0 17.102u {vdd})
 * ------------------------------------------------------------------
 * Stage 1, loaded by stage 2 at code 7
 * ------------------------------------------------------------------
+* bias currents as BIAS delivers them at tt; both stages are judged
+* apart from BIAS, which the chip bench includes
 Ib1   vdda ib1 1u
 Ib2   vdda ib2 1.2u
 Xss   refp refn vcm v1p v1n s1 s2 s3 s4 pol hold1 ib1

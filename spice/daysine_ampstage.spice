@@ -140,6 +140,8 @@ XMW4n    c24n  c2v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.
 XMY4n    c24n  c2y4  yn    vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CF, 4 units: feedback in p1, both plates at vcm in p2
+* 2 um lvt in the loop, about 11 ns with 1.19 pF at ss, -40 C; the
+* 1 um returns to vcm have the whole of p2
 XCFp     f1p f2p daysine_cu2_4
 XMF1p    f1p   p1r   yp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF1Vp   f1p   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -156,6 +158,7 @@ XMF2Vn   f2n   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.
 XMF2Vnx  f2n   cvhb  vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CH, 4 units: output to vcm in p1, OTA2 input to output in p2
+* 2 um lvt, about 11 ns with 1.19 pF at ss, -40 C
 XCHp     h1p zp daysine_cu2_4
 XMH1Vp   h1p   hv    vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMH1Yp   h1p   p2h   yp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -163,7 +166,7 @@ XCHn     h1n zn daysine_cu2_4
 XMH1Vn   h1n   hv    vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMH1Yn   h1n   p2h   yn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* OTA2 reset during hold, lvt at vcm
+* OTA2 reset during hold, lvt at vcm; 2 um settles within a wake cycle
 XMRp     yp    hold  zp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRn     yn    hold  zn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
