@@ -4,7 +4,17 @@ daysine chip bench
 * ==================================================================
 
 .include ../spice/daysine_top.spice
+.include ../spice/daysine_seq_cosim.spice
 .param vdd=1.8 vddd=1.8
+
+* ------------------------------------------------------------------
+* Sequencer logic
+* ------------------------------------------------------------------
+* The synthesised gate netlist runs in Icarus with the kit's cell
+* models. As kit cell transistors its flops latched wrong values at
+* the fast corner at reltol 1e-4, and they were half of the deck's
+* devices.
+.model daysine_seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/daysine_seq.vvp"]
 
 * ------------------------------------------------------------------
 * Supplies, references and common mode

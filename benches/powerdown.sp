@@ -4,6 +4,7 @@ daysine powerdown bench
 * ==================================================================
 
 .include ../spice/daysine_top.spice
+.include ../spice/daysine_seq.spice
 .param vdd=1.9 vddd=1.9
 
 * ------------------------------------------------------------------

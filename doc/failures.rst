@@ -185,15 +185,44 @@ ready rises (mute), so they leave vcm only with the first level.
 22. Sequencer flop flips at the fast corner
 ===========================================
 
-At ff, 85 C, 1.9 V the chip bench ends with ready a cycle late and only
-15 levels in the run. In a 5 us scratch run the count flop changed
-state within one 0.2 ns time step while its clock stood still, 1 ns
-before the clock edge. The same happened with vntol 1e-7 and with
-maxord 2, and not with reltol 1e-5, which costs three times the CPU
-time. A whole chip run at the fast corner with reltol 1e-5 in the deck
-(signoff sim, 2026-12-22) counted correctly and gave a level error of
-0.092 % of FS, 1.2054 V, 31.26 us to the end of the first period,
-3.29 mV at rest and 0.306 % of FS between equal levels, in 26.4 min of
-CPU. The bench still runs at reltol 1e-4, and the rows of the chip
-bench stay on the pending list for that corner until the tighter
-tolerance has been run at every corner in CI.
+At ff, 85 C, 1.9 V the chip bench ended with ready a cycle late and
+only 15 levels in the run. A 1.6 us run that saved the nodes of the
+second synchroniser flop (dfrtp_1) showed the fault. With its clock
+high and steady since 1.018 us and its D input steady since 1.009 us,
+the master latch node a_543_47 fell from 1.90 to 0.25 V and a_761_289
+rose from 0 to 1.65 V within one accepted time step, from 1510.01 to
+1510.22 ns. The slave was transparent and passed the value to Q, half
+a cycle early. Nothing drove that node. The step was set by CLKGEN's
+delay stage, which switches there, 1.2 ns before p1 falls. The count
+flops flipped the same way at 2.51, 3.51 and 4.51 us. The kit's cell
+netlists carry no junction areas, so the latch nodes hold only gate
+capacitance. The same happened with vntol 1e-7 and with maxord 2, and
+not with reltol 1e-5, which costs three times the CPU time. A whole
+run at reltol 1e-5 counted right and met every chip row at the fast
+corner (2026-12-22), so the fault is the simulator's and not the
+circuit's.
+
+The chip bench now simulates the sequencer's synthesised gate netlist
+as logic, in Icarus through d_cosim with the kit's functional cell
+models and 1 ns from clock to output. Its pins keep the kit's cells:
+the inputs carry the Liberty pin capacitance, and each output leaves
+through an inv_1 or buf_1 into its shifter, with the edges of a _1
+flop's output stage. This is the cheaper cure. A tolerance for the
+whole deck triples the run, and no ngspice option reaches the
+sequencer alone. The bench still judges the function of the logic
+that synthesis made, and the kit-cell view stays in the powerdown
+bench. Its timing is judged by static timing in the sequencer flow.
+Side by side at tt on this machine, four runs sharing eight cores,
+the chip run took 12.3 min against 16.8 min with the kit-cell view.
+
+23. Chip bench rest error from the logic's first step
+=====================================================
+
+The first chip runs with the logic in Icarus gave 32 to 59 mV between
+the outputs and vcm, at 2 ns. The bridge's outputs are low at the
+operating point, before the logic runs, so the analog operating point
+was solved with every select and hold low. The reset reached the pins
+2 ns later, and the switch gates that it turned over pulled vcm 70 mV
+down for about 5 ns while the clamped pins stayed put. The pins that
+reset high now leave the logic inverted and pass an inv_1, so the
+operating point holds the powered-down state.

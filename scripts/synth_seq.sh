@@ -70,3 +70,14 @@ python3 -m daysine.gates "$gates" -o spice/daysine_seq.spice \
 placed=$(grep -c '^X' spice/daysine_seq.spice)
 mapped=$(grep -c '^ *sky130_fd_sc_hd__' "$gates")
 test "$placed" -eq "$mapped" || { echo "synth_seq.sh: $mapped cells mapped, $placed placed in SPICE" >&2; exit 1; }
+
+# ------------------------------------------------------------------
+# Logic view for the chip bench
+# ------------------------------------------------------------------
+
+# The gate netlist with the kit's functional cell models, for d_cosim.
+# UNIT_DELAY gives each flop 1 ns from clock to output, so no flop
+# samples a neighbour's new value at the same edge.
+verilog=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s seq_cosim -o "$build/daysine_seq.vvp" \
+    benches/seq_cosim.v "$gates" "$verilog/primitives.v" "$verilog/sky130_fd_sc_hd.v"

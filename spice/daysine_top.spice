@@ -7,7 +7,10 @@
 .include daysine_clkgen.spice
 .include daysine_lshift.spice
 .include daysine_clkgate.spice
-.include daysine_seq.spice
+
+* The sequencer, subcircuit daysine_seq, is included by the bench:
+* daysine_seq.spice as kit cell transistors, or daysine_seq_cosim.spice
+* as the same gate netlist in Icarus behind kit-cell output stages.
 
 .subckt daysine_top vdda vddd vss clk pd gain0 gain1 gain2 vcm refp refn outp outn ready
 
