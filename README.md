@@ -82,7 +82,8 @@ clamped to vcm.
 
 ## 4. Results
 
-The figures below come from one `signoff run` of 2026-12-22 on commit 58d42e9, on the schematic netlists with
+The figures below come from one `signoff run` of 2026-12-23 on commit
+a637649, in .ci/run on a clean clone, on the schematic netlists with
 estimated wire loads. The sine-step stage is not drawn yet, so no
 figure comes from an extracted layout, and the model rows have no bench
 yet. A blank cell was not measured, and every miss is listed in
@@ -95,11 +96,11 @@ signoff/pending. The limits are the specification's.
 | amplitude_codes (%) | at most 1 | 0.1217 | 0.1492 | 0.1309 |
 | amplitude_codes_mismatch, 5 samples (%) | at most 1 | 0.1183 to 0.1586 | | |
 | function_typical (% of FS) | at most 0.5 | 0.0959 | | |
-| chip level error, every corner (% of FS) | information | 0.0959 | 0.4900 | no figure |
-| function_corners (V) | 1.164 to 1.236 | 1.2055 | 1.2031 | no figure |
-| rest_at_common_mode (mV) | at most 10 | 2.51 | 4.11 | no figure |
-| wake_time (us) | at most 40 | 31.26 | 31.26 | no figure |
-| running_power (uW) | at most 180 | 132.1 | | |
+| chip level error, every corner (% of FS) | information | 0.0959 | 0.4882 | 0.0923 |
+| function_corners (V) | 1.164 to 1.236 | 1.2055 | 1.2031 | 1.2054 |
+| rest_at_common_mode (mV) | at most 10 | 2.60 | 4.06 | 3.41 |
+| wake_time (us) | at most 40 | 31.26 | 31.26 | 31.26 |
+| running_power (uW) | at most 180 | 131.7 | | |
 | powerdown_current, vddd 1.7 and 1.9 V (nA) | at most 200 | | | 6.19 |
 | powerdown_current_stretch (nA) | at most 50 (stretch) | | | 6.19 |
 | stability_sinestep (deg) | at least 60 | 87.5 | 96.1 | 85.2 |
@@ -118,16 +119,18 @@ the same run.
 | ota_gain_swing (dB) | at least 60 | 64.4 | 63.5 | 65.1 |
 | clock_gap (ns) | at least 3 | 7.20 | 8.00 | 6.56 |
 | clock_advance (ns) | at least 1.5 | 10.29 | 12.66 | 8.62 |
-| flat_output (% of FS) | at most 0.5 | 0.246 | 0.174 | no figure |
+| flat_output (% of FS) | at most 0.5 | 0.246 | 0.174 | 0.306 |
 
-At the fast corner the chip bench gives no figure. A flop of the
-sequencer changes state between clock edges in ngspice, ready rises a
-cycle late, and only 15 levels of the first period fit in the run. The
-same netlist counts correctly at tt and slow, and at fast over 5 us
-with reltol 1e-5, so this is taken as a simulator fault until a longer
-run at the tighter tolerance shows otherwise. The chip output at the
-typical corner is plotted in doc/chip_tt.png, made by `make chip` from
-the same netlist.
+The chip bench simulates the sequencer's synthesised gate netlist as
+logic, in Icarus through ngspice's d_cosim bridge, with the kit's
+cells at its pins. As kit cell transistors, one of its flops latched a
+wrong value at the fast corner with its inputs steady, which a tighter
+tolerance cured at three times the run time (failure note 22). The
+running power therefore leaves out the sequencer's own switching. Run
+side by side at tt with `signoff sim` on 2026-12-23, the kit-cell view
+gave 132.12 uW and the logic view 131.68 uW, so that share is about
+0.4 uW. The chip output at the typical corner is plotted in
+doc/chip_tt.png, made by `make chip` from the same netlists.
 
 The stage-level figures against the plan's targets were read from the
 same run's logs: OTA open-loop gain 71.6 dB at tt, unity-gain frequency
@@ -179,21 +182,26 @@ The source tree is laid out as follows.
 ## 7. Benches
 
 Each bench is a plain ngspice deck in benches/, run by `signoff` at
-each corner with one thread. The CPU times are the wall times of the
-same `signoff run` of 2026-12-22 on commit 58d42e9, with eight runs sharing eight cores.
+each corner with one thread. The times are the wall times of each run
+in the same `signoff run` of 2026-12-23 on commit a637649, with up to
+eight runs sharing eight cores.
 
 | Bench | Contents | Rows | Time a run |
 |---|---|---|---|
-| sinestep | stage 1 with the clock path, refs through 1 kOhm, loaded by stage 2 at code 7, two periods | sine_levels, sine_levels_mismatch | 4.8 to 5.2 min |
-| ampstage | stage 2 fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.7 to 1.9 min |
-| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2 | stability rows | 4 to 8 s |
-| ota | open-loop gain, swing gain, unity-gain frequency, current, leakage | ota_gain, ota_gain_swing | 4 to 5 s |
-| bias | pd release from all-zero nodes and a 10 us supply ramp, loaded by two OTAs | bias_startup | 13 to 15 s |
-| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 27 to 30 s |
-| powerdown | three sleeping macros with clk running, parked low and parked high | powerdown_current and its stretch | 2.2 min |
-| chip | daysine_top with the sequencer as kit cells, 31.5 us from pd release | function rows, rest, wake, power, flat_output | 12.7 to 15.2 min |
+| sinestep | stage 1 with the clock path, refs through 1 kOhm, loaded by stage 2 at code 7, two periods | sine_levels, sine_levels_mismatch | 4.2 to 5.0 min |
+| ampstage | stage 2 fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.6 to 1.7 min |
+| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2 | stability rows | under 10 s |
+| ota | open-loop gain, swing gain, unity-gain frequency, current, leakage | ota_gain, ota_gain_swing | under 10 s |
+| bias | pd release from all-zero nodes and a 10 us supply ramp, loaded by two OTAs | bias_startup | about 12 s |
+| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | about 30 s |
+| powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | 2.3 min |
+| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, flat_output | 9.3 to 10.7 min |
 
 The chip bench exceeds the plan's 8 min and the sinestep bench its
-3 min; both are on the pending list. The whole `signoff run` took
-22 min of wall time on eight cores, and the whole CI (.ci/run on a
-clean clone, with `make test`) 25 min, both on 2026-12-22.
+3 min, and both stay on the pending list. The whole CI (.ci/run on a
+clean clone, with `make test` and its `signoff run`) took 17.4 min of
+wall time and 88.5 CPU-min on eight cores on 2026-12-23. Side by side
+at tt on the same machine, with four runs sharing its eight cores, a
+chip run took 16.8 min with the sequencer as kit cells and 12.3 min
+with its logic in Icarus, in the first version of that view, before
+the change at its pins of failure note 23.
