@@ -53,8 +53,16 @@ Rh2   h2src hold2 1k
 * ------------------------------------------------------------------
 * Stage 2 with its pin loads
 * ------------------------------------------------------------------
-* bias current as BIAS delivers it at tt; the chip bench includes BIAS
-Ib2   vdda ib2 1.2u
+* bias from BIAS through its pd shifter, pd held low. ib1 feeds a copy
+* of the OTA1 input it has in the macro, the two-unit diode.
+Rpd   0     pdin 1k
+Xlpd  pdin  pda pdab vddd vdda 0 daysine_lshift
+Xbias ibo1 ibo2 pda pdab vdda 0 daysine_bias
+Vib1  ibo1 ib1 0
+Vib2  ibo2 ib2 0
+XD1   ib1   ib1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+Cwib1 ib1   0 20f
+Cwib2 ib2   0 20f
 Xas   v1p v1n vcm outp outn g1 g2 g4 hold2 0 ib2
 +     p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vdda vdda 0 daysine_ampstage
 Clp   outp 0 1p
@@ -94,6 +102,8 @@ Cln   outn 0 1p
 .meas tran err5 param='100*abs((out5a-out5b)/(in5a-in5b)/1.25-1)'
 .meas tran err6 param='100*abs((out6a-out6b)/(in6a-in6b)/1.50-1)'
 .meas tran err7 param='100*abs((out7a-out7b)/(in7a-in7b)/1.75-1)'
+.meas tran ib2 avg i(vib2) from=1u to=26u
+.meas tran ib2_ua param='ib2*1e6'
 .meas tran gain_error_pct param='max(max(max(err2,err3),max(err4,err5)),max(err6,err7))'
 
 .control

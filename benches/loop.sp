@@ -35,16 +35,18 @@ vrefn  refnx  0  {vdd/2 - 0.3}
 rrefp  refpx  refp  1k
 rrefn  refnx  refn  1k
 
-* ibias through PMOS mirrors, 1.0 uA for the sine-step OTA, 1.2 uA for
-* the amplitude OTA
-iref1  b1     0  1u
-iref2  b2     0  1.2u
-XB1    b1     b1  vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB1A   iba    b1  vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB1B   ibb    b1  vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB2    b2     b2  vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB2C   ibc    b2  vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB2D   ibd    b2  vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ibias from two BIAS blocks through their pd shifters, pd held low.
+* Each block feeds one sine-step OTA from ib1 and one amplitude OTA
+* from ib2, as in the macro; the 0 V sources read the currents.
+vddd   vddd   0  {vddd}
+rpd    0      pdin 1k
+XLPD   pdin   pda pdab vddd vdda 0 daysine_lshift
+XBI1   bo1a   bo2c pda pdab vdda 0 daysine_bias
+XBI2   bo1b   bo2d pda pdab vdda 0 daysine_bias
+vba    bo1a   iba  0
+vbb    bo1b   ibb  0
+vbc    bo2c   ibc  0
+vbd    bo2d   ibd  0
 
 * ------------------------------------------------------------------
 * Loop breaks
@@ -285,6 +287,12 @@ cwdin  idn    0  50f
 
 .control
 set num_threads=1
+
+* bias currents at the operating point of every run below
+op
+let ib1_ua = 1e6 * min(i(vba), i(vbb))
+let ib2_ua = 1e6 * min(i(vbc), i(vbd))
+print ib1_ua ib2_ua
 
 * Tian's double injection, differential: voltage, then current
 alter vtap ac = 0.5

@@ -11,17 +11,26 @@ ota open-loop figures
 
 * each OTA has a supply source of its own, so that idd is its current alone
 vdda   vdda   0  {vdd}
+vddd   vddd   0  {vddd}
 vsdc   vdc    0  {vdd}
-vstr   vtr    0  {vdd}
+vstr1  vtr1   0  {vdd}
+vstr2  vtr2   0  {vdd}
 vcmsrc vcmx   0  {vdd/2}
 rcm    vcmx   vcm  100
 
-* ibias through a PMOS mirror, as the bias block delivers it
-* (1.0 uA until 5 us, 1.2 uA until 10 us, then off with pd)
-iref   bref   0  pwl(0 1u 5u 1u 5.01u 1.2u 10u 1.2u 10.01u 0)
-XBD    bref   bref  vdda  vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBDC   ibdc   bref  vdda  vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBTR   ibtr   bref  vdda  vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ibias from BIAS through its pd shifter. The first block stays on and
+* feeds the gain copy from ib1, the OTA1 current, and a copy of the OTA2
+* input diode from ib2. The second feeds both transient copies and goes
+* off with pd at 10 us.
+rpdon  0      pdon  1k
+XLON   pdon   pdao pdabo vddd vdda 0 daysine_lshift
+XBON   bo1 bo2 pdao pdabo vdda 0 daysine_bias
+vbdc   bo1    ibdc  0
+XDON   bo2    bo2   0  0  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+vpdtr  pdtrx  0     pwl(0 0 10u 0 10.002u {vddd})
+rpdtr  pdtrx  pdtr  1k
+XLTR   pdtr   pdat pdabt vddd vdda 0 daysine_lshift
+XBTR   ibtr1 ibtr2 pdat pdabt vdda 0 daysine_bias
 
 * ------------------------------------------------------------------
 * Control inputs
@@ -88,9 +97,12 @@ rcdc   sdc    xol.vctl  1g
 * Transient copy: unity gain, real CMFB, then power-down
 * ------------------------------------------------------------------
 
-XTR    top ton top ton vcm ibtr p1 p1b p2 p2b hold holdb pd pdb vtr 0 daysine_ota
-ctlp   top    0  3p
-ctln   ton    0  3p
+XTR1   t1p t1n t1p t1n vcm ibtr1 p1 p1b p2 p2b hold holdb pd pdb vtr1 0 daysine_ota
+ct1p   t1p    0  3p
+ct1n   t1n    0  3p
+XTR2   t2p t2n t2p t2n vcm ibtr2 p1 p1b p2 p2b hold holdb pd pdb vtr2 0 daysine_ota
+ct2p   t2p    0  3p
+ct2n   t2n    0  3p
 
 * ------------------------------------------------------------------
 * Analyses
@@ -98,6 +110,11 @@ ctln   ton    0  3p
 
 .control
 set num_threads=1
+
+* bias current of the gain copy at its operating point
+op
+let ib1_ua = 1e6 * i(vbdc)
+print ib1_ua
 
 * DC gain at vcm, at 0.3 V and 0.6 V a side, and at the swing edge
 * (0.65 V a side, 0.2 V and 1.5 V at vdda = 1.7 V)
@@ -148,16 +165,17 @@ let ugf_mhz = ugf / 1e6
 let ugf_margin_deg = 180 + ugf_phase
 print ugf_mhz ugf_margin_deg
 
-* supply current at 1.0 and 1.2 uA, then leakage in power-down
+* supply current of OTA1 and OTA2 at their BIAS currents, then leakage
+* in power-down
 tran 10n 13u
-meas tran idd1 avg i(vstr) from=3u to=5u
-meas tran idd2 avg i(vstr) from=8u to=10u
-meas tran leak avg i(vstr) from=12u to=13u
-let idd_ua = -idd1 * 1e6
-print idd_ua
-let idd_ua = -idd2 * 1e6
-print idd_ua
-let pd_leak_na = -leak * 1e9
+meas tran idd1 avg i(vstr1) from=8u to=10u
+meas tran idd2 avg i(vstr2) from=8u to=10u
+meas tran leak1 avg i(vstr1) from=12u to=13u
+meas tran leak2 avg i(vstr2) from=12u to=13u
+let idd_ota1_ua = -idd1 * 1e6
+let idd_ota2_ua = -idd2 * 1e6
+print idd_ota1_ua idd_ota2_ua
+let pd_leak_na = -max(leak1, leak2) * 1e9
 print pd_leak_na
 .endc
 

@@ -55,10 +55,16 @@ Vmark mark 0 pwl(0 0 17.1u 0 17.102u {vdd})
 * ------------------------------------------------------------------
 * Stage 1, loaded by stage 2 at code 7
 * ------------------------------------------------------------------
-* bias currents as BIAS delivers them at tt; both stages are judged
-* apart from BIAS, which the chip bench includes
-Ib1   vdda ib1 1u
-Ib2   vdda ib2 1.2u
+* bias from BIAS through its pd shifter, pd held low; its operating
+* point is the running one at every corner, and the bias bench covers
+* its start-up. The 0 V sources read the two currents.
+Rpd   0     pdin 1k
+Xlpd  pdin  pda pdab vddd vdda 0 daysine_lshift
+Xbias ibo1 ibo2 pda pdab vdda 0 daysine_bias
+Vib1  ibo1 ib1 0
+Vib2  ibo2 ib2 0
+Cwib1 ib1   0 20f
+Cwib2 ib2   0 20f
 Xss   refp refn vcm v1p v1n s1 s2 s3 s4 pol hold1 ib1
 +     p1 p1b p1a p1ab p2 p2b p2a p2ab 0 vdda vdda 0 daysine_sinestep
 Xas   v1p v1n vcm outp outn vdda vdda vdda hold2 0 ib2
@@ -68,9 +74,14 @@ Cwv1n v1n 0 40f
 Clp   outp 0 1p
 Cln   outn 0 1p
 
+.meas tran ib1 avg i(vib1) from=1u to=33u
+.meas tran ib2 avg i(vib2) from=1u to=33u
+.meas tran ib1_ua param='ib1*1e6'
+.meas tran ib2_ua param='ib2*1e6'
+
 .control
 set num_threads=1
-save v(v1p) v(v1n) v(p2) v(mark)
+save v(v1p) v(v1n) v(p2) v(mark) i(vib1) i(vib2)
 tran 5n 33.1u
 wrdata wave.txt v(v1p)-v(v1n) v(p2) v(mark)
 quit

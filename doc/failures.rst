@@ -226,3 +226,19 @@ was solved with every select and hold low. The reset reached the pins
 down for about 5 ns while the clamped pins stayed put. The pins that
 reset high now leave the logic inverted and pass an inv_1, so the
 operating point holds the powered-down state.
+
+24. Stage benches on ideal bias currents
+========================================
+
+The sinestep, ampstage, loop and ota benches fed the OTAs 1.0 and
+1.2 uA from ideal sources at every corner, while BIAS gives 0.73 and
+0.87 uA at the slow corner and 1.32 and 1.58 uA at the fast one. The
+stages were therefore never judged at the current they have in the
+macro, and the slow corner looked better than it is (sine-step stage
+0.099 % of FS at the ideal current, 0.286 % at the real one). Each of
+these benches now takes its currents from daysine_bias through its pd
+shifter, and prints them. The loop and ota benches, which work from
+the operating point, were checked to find the running core at every
+corner (the same currents as the bias bench's transient). The misses
+that this shows at the slow corner with mismatch are on the pending
+list.

@@ -188,10 +188,10 @@ eight runs sharing eight cores.
 
 | Bench | Contents | Rows | Time a run |
 |---|---|---|---|
-| sinestep | stage 1 with the clock path, refs through 1 kOhm, loaded by stage 2 at code 7, two periods | sine_levels, sine_levels_mismatch | 4.2 to 5.0 min |
-| ampstage | stage 2 fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.6 to 1.7 min |
-| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2 | stability rows | under 10 s |
-| ota | open-loop gain, swing gain, unity-gain frequency, current, leakage | ota_gain, ota_gain_swing | under 10 s |
+| sinestep | stage 1 with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, two periods | sine_levels, sine_levels_mismatch | 4.2 to 5.0 min |
+| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.6 to 1.7 min |
+| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | under 10 s |
+| ota | open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | under 10 s |
 | bias | pd release from all-zero nodes and a 10 us supply ramp, loaded by two OTAs | bias_startup | about 12 s |
 | clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | about 30 s |
 | powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | 2.3 min |
