@@ -83,18 +83,20 @@ clamped to vcm.
 ## 4. Results
 
 The figures below come from one `signoff run` of 2026-12-23 on commit
-a637649, in .ci/run on a clean clone, on the schematic netlists with
-estimated wire loads. The sine-step stage is not drawn yet, so no
+c859540, in .ci/run on a clean clone, on the schematic netlists with
+estimated wire loads. Every stage bench takes its bias currents from
+daysine_bias, so each corner is judged at the current that the macro
+has there (0.73 and 0.87 uA at slow, 1.32 and 1.58 uA at fast). The sine-step stage is not drawn yet, so no
 figure comes from an extracted layout, and the model rows have no bench
 yet. A blank cell was not measured, and every miss is listed in
 signoff/pending. The limits are the specification's.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| sine_levels (% of FS) | at most 0.5 | 0.1008 | 0.0992 | 0.0994 |
-| sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | 0.0978 to 0.1080 | | |
-| amplitude_codes (%) | at most 1 | 0.1217 | 0.1492 | 0.1309 |
-| amplitude_codes_mismatch, 5 samples (%) | at most 1 | 0.1183 to 0.1586 | | |
+| sine_levels (% of FS) | at most 0.5 | 0.1008 | 0.2856 | 0.0988 |
+| sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | 0.0974 to 0.1099 | | |
+| amplitude_codes (%) | at most 1 | 0.1216 | 0.2140 | 0.1311 |
+| amplitude_codes_mismatch, 5 samples (%) | at most 1 | 0.0846 to 0.1280 | | |
 | function_typical (% of FS) | at most 0.5 | 0.0959 | | |
 | chip level error, every corner (% of FS) | information | 0.0959 | 0.4882 | 0.0923 |
 | function_corners (V) | 1.164 to 1.236 | 1.2055 | 1.2031 | 1.2054 |
@@ -103,9 +105,9 @@ signoff/pending. The limits are the specification's.
 | running_power (uW) | at most 180 | 131.7 | | |
 | powerdown_current, vddd 1.7 and 1.9 V (nA) | at most 200 | | | 6.19 |
 | powerdown_current_stretch (nA) | at most 50 (stretch) | | | 6.19 |
-| stability_sinestep (deg) | at least 60 | 87.5 | 96.1 | 85.2 |
-| stability_amplitude (deg) | at least 60 | 74.1 | 82.5 | 72.7 |
-| stability_common_mode (deg) | at least 45 | 81.8 | 82.7 | 82.6 |
+| stability_sinestep (deg) | at least 60 | 87.5 | 93.2 | 85.7 |
+| stability_amplitude (deg) | at least 60 | 74.1 | 80.4 | 72.9 |
+| stability_common_mode (deg) | at least 45 | 81.8 | 81.9 | 82.7 |
 | bias_startup, release and supply ramp (us) | at most 5 | 0.95, 0 | 1.24, 0 | 0.74, 0 |
 | harmonics, snr, model_agreement | 50 dB, 64 dB, 0.1 % | model not built | | |
 | sequencer_bench, _reset, _routed, _slack | 0, 0, 0, 0 ns | not built | | |
@@ -115,8 +117,8 @@ the same run.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| ota_gain (dB) | at least 66 | 71.6 | 71.8 | 70.9 |
-| ota_gain_swing (dB) | at least 60 | 64.4 | 63.5 | 65.1 |
+| ota_gain (dB) | at least 66 | 71.6 | 71.2 | 71.3 |
+| ota_gain_swing (dB) | at least 60 | 64.4 | 64.6 | 63.9 |
 | clock_gap (ns) | at least 3 | 7.20 | 8.00 | 6.56 |
 | clock_advance (ns) | at least 1.5 | 10.29 | 12.66 | 8.62 |
 | flat_output (% of FS) | at most 0.5 | 0.246 | 0.174 | 0.306 |
@@ -134,8 +136,16 @@ doc/chip_tt.png, made by `make chip` from the same netlists.
 
 The stage-level figures against the plan's targets were read from the
 same run's logs: OTA open-loop gain 71.6 dB at tt, unity-gain frequency
-10.9 MHz into 3 pF, OTA1 supply current 29.7 uA and OTA2 35.7 uA at tt,
-bias start-up 1.24 us at the slow corner.
+10.9 MHz into 3 pF at tt and 8.6 MHz at slow (the plan's target is
+10 MHz, which is not a row), OTA1 supply current 29.7 uA and OTA2
+35.7 uA at tt, bias start-up 1.24 us at the slow corner.
+
+The five mismatch samples of the stage rows run at tt in CI. Run at the
+slow corner outside CI (`signoff sim`, 2026-12-23), one sample misses
+each stage limit, which the specification holds at every corner:
+sine_levels 0.171 to 0.525 % of FS and amplitude_codes 0.167 to
+1.143 %. Both stand on the pending list with the pattern of their
+errors.
 
 ## 5. Use
 
@@ -183,24 +193,30 @@ The source tree is laid out as follows.
 
 Each bench is a plain ngspice deck in benches/, run by `signoff` at
 each corner with one thread. The times are the wall times of each run
-in the same `signoff run` of 2026-12-23 on commit a637649, with up to
+in the same `signoff run` of 2026-12-23 on commit c859540, with up to
 eight runs sharing eight cores.
 
 | Bench | Contents | Rows | Time a run |
 |---|---|---|---|
-| sinestep | stage 1 with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, two periods | sine_levels, sine_levels_mismatch | 4.2 to 5.0 min |
-| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.6 to 1.7 min |
-| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | under 10 s |
-| ota | open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | under 10 s |
-| bias | pd release from all-zero nodes and a 10 us supply ramp, loaded by two OTAs | bias_startup | about 12 s |
-| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | about 30 s |
-| powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | 2.3 min |
-| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, flat_output | 9.3 to 10.7 min |
+| sinestep | stage 1 with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, two periods | sine_levels, sine_levels_mismatch | 4.7 to 5.6 min |
+| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 2.1 to 2.3 min |
+| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 6 to 24 s |
+| ota | open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | about 12 s |
+| bias | pd release from all-zero nodes and a 10 us supply ramp, loaded by two OTAs | bias_startup | about 18 s |
+| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | about 36 s |
+| powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | 2.4 to 2.7 min |
+| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, flat_output | 8.6 to 9.7 min |
 
 The chip bench exceeds the plan's 8 min and the sinestep bench its
 3 min, and both stay on the pending list. The whole CI (.ci/run on a
-clean clone, with `make test` and its `signoff run`) took 17.4 min of
-wall time and 88.5 CPU-min on eight cores on 2026-12-23. Side by side
+clean clone, with `make test` and its `signoff run`) took 17.1 min of
+wall time and 94.2 CPU-min on eight cores on 2026-12-23, at commit
+c859540. The bias block in the stage benches costs a little CPU. Side
+by side at tt on 2026-12-23, eight runs sharing eight cores, the
+benches took 316 against 291 s (sinestep), 127 against 111 s
+(ampstage), 6.1 against 5.0 s (loop) and 11.3 against 5.3 s (ota, now
+with a transient copy of each OTA) with BIAS against the ideal
+currents. Side by side
 at tt on the same machine, with four runs sharing its eight cores, a
 chip run took 16.8 min with the sequencer as kit cells and 12.3 min
 with its logic in Icarus, in the first version of that view, before
