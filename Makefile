@@ -9,9 +9,9 @@ BENCH   ?= chip
 CONFIGS := $(wildcard signoff/*.toml)
 TOPS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps seq seqcheck chip sim test pytest signoff clean
+.PHONY: all deps seq seqcheck layout layout-png chip sim test pytest signoff crossings release clean
 
-all: seq
+all: seq layout
 
 # ------------------------------------------------------------------
 # Python packages that the scripts import
@@ -30,6 +30,27 @@ seqcheck: seq
 	git diff --exit-code -- spice/daysine_seq.spice
 
 # ------------------------------------------------------------------
+# Sine-step stage layout from its Magic script
+# ------------------------------------------------------------------
+PDK_ROOT    ?= /opt/pdk
+PYTHON_EXE  ?= python3
+MAGIC_RC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS  := build/layout/daysine_sinestep.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/daysine_sinestep.tcl
+	mkdir -p build/layout
+	rm -f $@
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/daysine_sinestep.tcl \
+		< /dev/null > build/layout/build.log 2>&1 || { cat build/layout/build.log; exit 1; }
+	test -s $@
+
+# doc/layout.png is committed, and this target regenerates it
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) doc/layout.png
+
+# ------------------------------------------------------------------
 # Main job: the whole macro at the typical corner, with its plot
 # ------------------------------------------------------------------
 chip: deps seq
@@ -45,13 +66,24 @@ sim:
 # ------------------------------------------------------------------
 # Tests: unit tests, then sign-off on every configuration
 # ------------------------------------------------------------------
-test: deps seqcheck pytest signoff
+test: deps seqcheck pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@set -e; for config in $(TOPS); do signoff run $$config; done
+
+# ------------------------------------------------------------------
+# Runs outside CI, with their results written to doc/
+# ------------------------------------------------------------------
+# block benches at the crossings of the supply, temperature and process ranges
+crossings: deps
+	$(PYTHON) scripts/crossings.py crossings
+
+# chip bench with pd released at three phases of clk
+release: deps seq
+	$(PYTHON) scripts/crossings.py release
 
 clean:
 	rm -rf build

@@ -108,6 +108,8 @@ Cln   outn 0 1p
 
 .control
 set num_threads=1
+* KLU solver, same figures as the default at less CPU
+option klu
 tran 5n 26.1u
 quit
 .endc

@@ -31,10 +31,11 @@ Vddd   vddd 0 {vddd}
 Vcm    vcmsrc 0 {vdd/2}
 Rcm    vcmsrc vcm 100
 
-* case a: vdda present from the start, pd released at 1 us
+* case a: vdda present from the start, pd released at 1 us and
+* asserted again at 20 us, after the window of the current figures
 Vbiasa vba 0 {vdd}
 Votaa  voa 0 {vdd}
-Vpda   pdsa 0 pwl(0 {vddd} 0.999u {vddd} 1.001u 0)
+Vpda   pdsa 0 pwl(0 {vddd} 0.999u {vddd} 1.001u 0 20u 0 20.002u {vddd})
 Rpda   pdsa pda 1k
 Xa     pda vba voa vddd vcm ba1 ba2 oa1 oa2 0 biasload
 Vama1  ba1 oa1 0
@@ -59,11 +60,13 @@ Vamb2  bb2 ob2 0
 * values at 18 to 20 us. Case a counts from pd release, case b from the
 * end of the ramp, and case b is 0 where the currents settle first.
 * ipd_na is the bias supply current in power-down, before release.
+* over_vdda_v is the highest internal node of case a above its vdda,
+* over the whole run with the second pd entry at 20 us.
 * quit ends the run, because ngspice in batch mode would otherwise run
 * the transient a second time.
 .control
 set num_threads=1
-tran 5n 20u uic
+tran 5n 22u uic
 
 meas tran fa1 avg i(vama1) from=18u to=20u
 meas tran fa2 avg i(vama2) from=18u to=20u
@@ -76,10 +79,10 @@ let da1 = abs(vama1#branch/fa1 - 1)
 let da2 = abs(vama2#branch/fa2 - 1)
 let db1 = abs(vamb1#branch/fb1 - 1)
 let db2 = abs(vamb2#branch/fb2 - 1)
-meas tran ta1 when da1=0.05 cross=last
-meas tran ta2 when da2=0.05 cross=last
-meas tran tb1 when db1=0.05 cross=last
-meas tran tb2 when db2=0.05 cross=last
+meas tran ta1 when da1=0.05 to=20u cross=last
+meas tran ta2 when da2=0.05 to=20u cross=last
+meas tran tb1 when db1=0.05 to=20u cross=last
+meas tran tb2 when db2=0.05 to=20u cross=last
 
 * A core that never starts sits within 5 % of its own final current
 * from the outset, so a case counts as started only where both outputs
@@ -100,6 +103,16 @@ let ib2_ua = 1e6*fa2
 let idd_ua = -1e6*fidd
 let ipd_na = -1e9*fpd
 print ib1_ua ib2_ua idd_ua ipd_na
+
+* highest internal node above vdda
+let over_vdda_v = -1
+foreach node vp vpc sa sb a1 rt r1 r2 r3 r4 r5 so1 so2 vd xb kb kr
+  let peak = vecmax(v(xa.xbias.$node) - v(vba))
+  if peak > over_vdda_v
+    let over_vdda_v = peak
+  end
+end
+print over_vdda_v
 quit
 .endc
 

@@ -5,7 +5,7 @@ daysine chip bench
 
 .include ../spice/daysine_top.spice
 .include ../spice/daysine_seq_cosim.spice
-.param vdd=1.8 vddd=1.8
+.param vdd=1.8 vddd=1.8 tpd=0.75u
 
 * ------------------------------------------------------------------
 * Sequencer logic
@@ -31,9 +31,9 @@ Rrn   rnsrc refn 1k
 * ------------------------------------------------------------------
 * Digital inputs at vddd through 1 kOhm
 * ------------------------------------------------------------------
-* clk rises at k us; pd is released at 0.75 us, in the low phase
+* clk rises at k us; pd is released at tpd, by default 0.75 us in the low phase
 Vclk  clksrc 0 pulse(0 {vddd} 0 2n 2n 498n 1u)
-Vpd   pdsrc  0 pwl(0 {vddd} 0.75u {vddd} 0.752u 0)
+Vpd   pdsrc  0 pwl(0 {vddd} {tpd} {vddd} {tpd+2e-9} 0)
 Vg    gsrc   0 {vddd}
 Rclk  clksrc clk 1k
 Rpd   pdsrc  pd  1k
@@ -56,6 +56,8 @@ Crdy  ready 0 10f
 
 .control
 set num_threads=1
+* KLU solver, same figures as the default at less CPU
+option klu
 save v(outp) v(outn) v(vcm) v(ready) v(pd) v(xdut.p2) i(vsa) i(vsd)
 tran 5n 32.3u
 wrdata wave.txt v(outp)-v(outn) v(xdut.p2) v(ready)

@@ -217,9 +217,9 @@ XCS8N  csn    hi   vcmc  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=
 
 * output pin, 1 pF behind the output transmission gate
 XCS9P  cpp    hi   ncp   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCS9PP cpp    lo   ncp   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCS9PP cpp    lo   ncp   vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCS9N  cpn    hi   ncn   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCS9NP cpn    lo   ncn   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCS9NP cpn    lo   ncn   vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 clcp   cpp    0  1p
 clcn   cpn    0  1p
 

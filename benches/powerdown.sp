@@ -52,6 +52,8 @@ Cln3  outn3 0 1p
 
 .control
 set num_threads=1
+* KLU solver, same figures as the default at less CPU
+option klu
 save i(vsa1) i(vsa2) i(vsa3)
 tran 10n 6u
 quit

@@ -1,6 +1,6 @@
 daysine sinestep bench
 * ==================================================================
-* sinestep.sp  Sine-step stage levels over two periods
+* sinestep.sp  Sine-step stage levels over the first period
 * ==================================================================
 
 .include ../spice/daysine_clkgate.spice
@@ -49,8 +49,9 @@ Rpol  polsrc pol  1k
 Rh1   h1src  hold1 1k
 Rh2   h2src  hold2 1k
 
-* second period marker for the level finder
-Vmark mark 0 pwl(0 0 17.1u 0 17.102u {vdd})
+* level finder marker at the first period after hold, the one that
+* the wake time of the macro counts on
+Vmark mark 0 pwl(0 0 1.1u 0 1.102u {vdd})
 
 * ------------------------------------------------------------------
 * Stage 1, loaded by stage 2 at code 7
@@ -74,15 +75,17 @@ Cwv1n v1n 0 40f
 Clp   outp 0 1p
 Cln   outn 0 1p
 
-.meas tran ib1 avg i(vib1) from=1u to=33u
-.meas tran ib2 avg i(vib2) from=1u to=33u
+.meas tran ib1 avg i(vib1) from=1u to=17u
+.meas tran ib2 avg i(vib2) from=1u to=17u
 .meas tran ib1_ua param='ib1*1e6'
 .meas tran ib2_ua param='ib2*1e6'
 
 .control
 set num_threads=1
+* KLU solver, same figures as the default at less CPU
+option klu
 save v(v1p) v(v1n) v(p2) v(mark) i(vib1) i(vib2)
-tran 5n 33.1u
+tran 5n 17.1u
 wrdata wave.txt v(v1p)-v(v1n) v(p2) v(mark)
 quit
 .endc

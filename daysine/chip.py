@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .levels import WaveError, analyse, crossings, figure_lines
+from .levels import WaveError, analyse, crossings, figure_lines, harmonic_rejection
 
 # sample pairs that the sequence holds at one level (steps 3-4, 11-12)
 EQUAL_STEPS = ((3, 4), (11, 12))
@@ -73,6 +73,7 @@ def main(arguments=None):
         release = release_time(time, pd)
         rest = rest_error(time, outp, outn, vcm, ready)
         flat = flat_error(wave_time, signal, result)
+        rejection, order = harmonic_rejection(result.levels)
     except WaveError as error:
         print(f"chip: {error}", file=sys.stderr)
         return 1
@@ -80,6 +81,8 @@ def main(arguments=None):
     print("\n".join(figure_lines(result, release=release, limit=options.limit)))
     print(f"rest_error_mv = {1e3 * rest:.4f}")
     print(f"flat_error_pct = {flat:.4f}")
+    print(f"harmonic_rejection_db = {rejection:.3f}")
+    print(f"worst_harmonic = {order}")
     return 0
 
 

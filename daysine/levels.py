@@ -171,6 +171,26 @@ def find_levels(time, signal, strobe, marker, guard=GUARD):
                   amplitude, float(offset), phase, float(start))
 
 
+def harmonic_rejection(levels, first=2, last=7):
+    """Worst distance of harmonics first..last below the fundamental (dB) in a DFT of one period of levels.
+
+    Returns the rejection and the harmonic that sets it.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (STEPS,) or not np.all(np.isfinite(levels)):
+        raise WaveError(f"{STEPS} finite levels are needed for the harmonics")
+    if not 1 < first <= last < STEPS // 2 + 1:
+        raise WaveError(f"harmonics {first} to {last} do not fit a {STEPS}-point period")
+    spectrum = np.abs(np.fft.rfft(levels))
+    if spectrum[1] == 0:
+        raise WaveError("levels have no fundamental")
+    orders = np.arange(first, last + 1)
+    # an exact zero stands for a harmonic far under any limit
+    ratio = np.maximum(spectrum[orders] / spectrum[1], 1e-12)
+    worst = int(np.argmax(ratio))
+    return float(-20.0 * np.log10(ratio[worst])), int(orders[worst])
+
+
 def analyse(path, guard=GUARD):
     return find_levels(*read_wave(path), guard=guard)
 

@@ -163,3 +163,68 @@ The four cases of the second reading are listed in the following table.
        one cycle later. wake_time is measured on the period that ready
        marks.
      - chip bench (wake_time, function rows)
+
+4. Review of the first cut
+==========================
+
+The first-cut netlists, benches and sequencer were read against the
+specification, the plan and the project, with two short scratch
+simulations, and each finding was checked against a full sign-off run
+on a clean clone. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The stage benches fed the OTAs ideal currents, while BIAS gives
+       27 % less at the slow corner. With the real current the chip
+       gave 0.49 % of FS at slow, with its errors at levels 0 and 8.
+     - serious
+     - Every stage bench takes its currents from daysine_bias through
+       its pd shifter. The slow-corner error was OTA1's reset after a
+       polarity reversal (failure note 25), cured by raising ib1 to
+       seven mirror units, and a CF top plate left above vcm in the
+       amplitude stage (failure note 26), cured by transmission gates.
+     - sinestep, ampstage, loop and ota benches at every corner; chip
+       level error and chip_harmonics at every corner
+   * - D2
+     - The pins float for more than half of each period, and an ADC
+       sampling capacitor acquiring in p1 pulls them away from the
+       level.
+     - serious for the user
+     - The drive window is to be stated as the ADC's acquisition
+       window, with a bench case of a resetting sampling capacitor.
+     - pending (the datasheet and its ampstage case are not built)
+   * - D3
+     - At pd assertion the start-up capacitor lifted a bias node
+       0.79 V above vdda at the fast corner, at every sleep entry.
+     - medium
+     - The start-up capacitor hangs from a node that falls within a
+       nanosecond of release and rises slowly at entry, after the clamp
+       of xb is on. The cascode gates go to vss in power-down, so the
+       mirror drains follow their loads down (failure note 32). The
+       highest node is now 0.070 V above vdda at the fast corner.
+     - bias bench with pd asserted again, project row
+       bias_entry_overshoot
+   * - D4
+     - The gain pins were taken without synchronisation, so a code
+       change at the step-0 edge could give any code for a period.
+     - medium
+     - A two-flop synchroniser on p1 and a code accepted only when two
+       successive samples agree.
+     - pending (the sequencer bench is not built)
+   * - D5
+     - No chip or clock-generator run had vdda different from vddd.
+       The claim that the powerdown bench ran only at vddd 1.9 V was
+       wrong, since both vddd values run.
+     - minor
+     - Crossing runs with vdda 1.7 V and vddd 1.9 V and the reverse,
+       beside the specification's crossings of process, temperature
+       and passives.
+     - make crossings, recorded in doc/crossings.rst

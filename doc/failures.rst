@@ -242,3 +242,211 @@ the operating point, were checked to find the running core at every
 corner (the same currents as the bias bench's transient). The misses
 that this shows at the slow corner with mismatch are on the pending
 list.
+
+25. OTA1 reset after a polarity reversal at the slow corner
+===========================================================
+
+With BIAS feeding OTA1 at the slow corner, levels 0 and 8 came out
+0.29 % of FS small (0.50 % in one mismatch sample), the first levels
+after each polarity reversal. In every other step the charge that
+Cin takes from the reference at the start of p1 cancels the charge
+that the selected CF groups give back as their bottom plates return
+from v1 to vcm. After a reversal both have the same sign, and each
+input of OTA1 is thrown about 0.1 V. At ss, -40 C the reset loop then
+slewed for 200 ns with one fold node at 1.3 V and settled with a time
+constant of 100 ns (60 ns at tt), leaving 2.3 mV on the input at the
+end of p1. BIAS gives 27 % less current there, and the OTA's current
+falls further. ib1 was raised from five to seven mirror units
+(1.4 uA at tt), which brings the slow corner back to the current that
+tt had. The sinestep bench at slow then gave 0.091 % of FS and 0.091
+to 0.106 % over five mismatch samples. The running power rises by
+about 21 uW.
+
+26. Amplitude-stage CF top plate above vcm at the slow corner
+=============================================================
+
+One mismatch sample of the ampstage bench at the slow corner gave a
+gain error of 3.7 % at G = 7, only for the negative input level. At
+the start of p2 the CF bottom plate steps from the output to vcm,
+which throws the top plate of one half up to 1.39 V. Its return to
+vcm was an lvt NMOS alone, nearly off with its source at vcm, so the
+plate was still 70 mV above vcm when p1 began, and the next transfer
+lost that charge. The CH top plate, thrown above vcm in p1 by the
+output step, had the same weak return. Both returns are now
+transmission gates. The five slow samples then gave 0.17 to 0.65 %.
+
+27. OTA capacitor straps shorted across the bay
+===============================================
+
+The first LVS of the drawn OTA merged vctl with ab and outp with atp.
+The metal4 straps of both capacitor columns ran at the same heights
+and the bay trunks of the two columns were interleaved, so straps from
+opposite sides overlapped. The left column's nets now come first in
+the bay, and every strap ends before the other column's straps begin.
+
+28. Guard rings of unequal height side by side
+==============================================
+
+Magic reported contacts that abut or overlap only in part between
+subcells where two generated devices of different width shared a ring
+side. Such rings are now kept 0.7 um apart, and one n-well is painted
+under each run of p-channel devices with the same body, which closes
+the nwell.2a notches that the gap opened.
+
+29. Stubs from two rows met in a channel
+========================================
+
+The first channel stacking put the first gate track only 0.25 um below
+the last stripe track, so the via pads of stubs coming down from the
+row above and up from the row below overlapped (met1.2, via.2). The
+gap between the two parts of a channel is now the track pitch plus
+0.25 um.
+
+30. Generator contacts on alternate gates
+=========================================
+
+Below L = 0.26 um the kit's MOS generator puts contacts on alternate
+gates even when both contact rows are turned off. In the two-finger
+gate devices this gave licon and mcon errors next to the rails. The
+gate cells now pass min_allc 0, which keeps the bare gates that the
+poly columns join.
+
+31. Gate cells failed when abutted
+==================================
+
+Two daysine_nor2 cells side by side left an nwell.2a notch, because
+the generator's own well around the 4 um pull-up reaches 0.31 um below
+the diffusion. An inverter mirrored next to another failed poly.2,
+because its input pad was 0.085 um from the cell edge. The cell well
+now takes in the generator's well, and the inverter's pad sits 0.1 um
+further in.
+
+32. Bias nodes above vdda at power-down entry
+=============================================
+
+At pd assertion XCK, which then hung from pd, lifted xb to 2.69 V at
+the fast corner, 0.79 V above vdda, and XMPI saw 2.39 V from gate to
+drain at every sleep entry. The bias bench now asserts pd again at
+20 us and prints the highest internal node above vdda. It also showed
+the mirror drains sa, sb, so1 and so2 about 0.5 V above vdda, because
+the cascode gates rose to vdda after the cascodes had turned off and
+left those drains floating. XCK now hangs from kb, which falls within
+a nanosecond of release and rises at entry on about 2 uA, only after
+pdb has turned XSXB on. The cascode gates go to vss in power-down,
+with the cascode gate diode opened by a series switch, and 130 fF from
+vp to vdda holds vp while a1 rises at start-up. The figure fell from
+0.79, 0.87 and 0.93 V to 0.070, 0.056 and 0.043 V at fast, tt and
+slow. The cascodes left on cost about 7 nA of mirror leakage in
+power-down at the fast corner.
+
+33. MIM plates too close to foreign metal3
+==========================================
+
+At a unit pitch of 7.4 um, and with bottom plates joined on metal3,
+Magic reported capm.11 (MiM cap spacing to unrelated metal3 under
+1.34 um) 24,000 times. The plate of the west neighbour lay 0.74 um from
+each capm, and every metal3 join came within 1.34 um of two capm. The
+pitch is now 8.1 um, bottom plates join on a metal2 strap under them,
+and the dummies join on metal4.
+
+34. Via4 on the kit MIM cell's top plate
+========================================
+
+The top plate metal4 of the kit cell lies wholly over its capm contact,
+so a via4 painted on it in the parent partly overlaps a contact of the
+subcell, which Magic refuses. Each unit now has a top-plate tab into
+the gaps above and below it, the row pitch is 7.0 um so that a via4
+fits in a gap, and the tabs are the same on every unit so that their
+capacitance to the unit's own bottom plate scales with the unit count.
+
+35. Contacts lost in the GDS
+============================
+
+LVS found every gate output open. The script snapped each edge of a
+contact to the 5 nm grid separately, which made some 0.26 um via1
+0.255 um tall, and Magic writes no cut into a contact under its
+minimum size. Contacts now snap their centre and half size separately.
+
+36. Top plate beside the neighbour's bottom contact
+===================================================
+
+Each unit's top plate sat 1.66 um from the metal4 bottom-plate contact
+of its west neighbour, about 0.45 fF a pair. Where a group filled two
+neighbouring columns this added 0.1 fF per unit across CF1 and CF4 and
+none across the other groups. Metal4 vss lines between the columns now
+screen it, and every group carries 2.784 to 2.796 fF per unit from top
+to bottom plate.
+
+37. OTA port jogs on one height
+===============================
+
+The OTA's south-edge pins all sit at one height, and their first jogs
+on that height shorted vcm with v1p, v1n, hold, ib, p1 and p1b. Each
+south pin now drops to a jog of its own below the OTA, the westmost to
+the highest, before its lane.
+
+38. Couplings that slowed the extracted stage
+=============================================
+
+The extracted stage held 2,100 couplings between signal nets, mostly
+where the metal2 stubs crossed the bus tracks, and its tt sinestep run
+took 328 s of CPU against 135 s on the schematic. With every coupling
+folded to ground the same run took 182 s. The stubs now run on metal1
+under a metal2 vss plane with a hole at each stub's own track, and the
+run takes 241 s.
+
+39. Bus packing put controls beside the top plates
+==================================================
+
+Packing bus tracks that share no x range into common slots saved 7.6 %
+of the area, but put rst beside the n-half top-plate tracks (1.7 to
+3.3 fF against none on the p half). The charge that rst injects when
+the reset opens raised the tt level error from 0.094 to 0.17 and
+0.20 % of FS. The bus keeps one track for each net, with the top-plate
+nets at the end away from the switching controls.
+
+40. Two nor2 cells side by side
+===============================
+
+Two daysine_nor2 cells abutted left a 0.12 um nwell notch where the
+generated PMOS wells reach below the cell well (nwell.2a). The gate
+cell's well now takes in the generator's well (failure note 31), and
+the stage's gate row is also ordered so that no nor2 abuts another.
+
+41. Amplitude-stage output gate near 1.0 V at the slow corner
+=============================================================
+
+One mismatch sample of the ampstage bench at the slow corner gave
+0.65 % at G = 2, and the nominal gave 0.18 %, twice the other codes.
+The output gate was an lvt NMOS beside a standard PMOS, and at ss,
+-40 C and 1.7 V both are nearly off near 1.0 V, where the gate reached
+64 kOhm. A pin stepping up to a code 2 level then settled into its
+1 pF with a time constant of 55 to 70 ns and was 0.3 to 2 mV short
+when the levels are read. The PMOS is now a 2 um lvt device, which
+keeps the gate under 9 kOhm. A 4 um one settled as well but doubled
+the kick that its channel charge gives the held pins when p2 ends.
+
+42. Amplitude-stage sampling top plates above the summing node
+==============================================================
+
+Three mismatch samples at the slow corner gave 0.43 to 0.56 % at G = 7,
+against 0.20 % nominal. With the clock period doubled the worst sample
+gave 0.14 %, so the error was settling in p1. At the start of p1 the
+bottom-plate step throws the CS top plates of one half up to 1.18 V,
+0.25 V above the OTA2 input. Their lvt NMOS switches are weak there at
+ss, -40 C, and the charge reached the summing node with a tail of
+about 80 ns. The top-plate switches are now transmission gates with
+1 um of lvt PMOS per unit.
+
+43. Amplitude-stage sampling gates near 1.0 V
+=============================================
+
+The gates from v1 to the CS bottom plates had the same dead zone as
+the output gate, 260 kOhm a unit near 1.0 V at the slow corner.
+Stage-1 levels 1, 6, 9 and 14 put one side there, and the ampstage
+bench, whose input sits at vcm +/- 0.34 V, could not see it. In the
+chip bench at the slow corner the small and middle levels came out
+short, with a level error of 0.278 % of FS and a 3rd harmonic of the
+levels at -55 dBc. The PMOS of these gates are now lvt, and the chip
+bench then gave 0.055 % of FS with harmonics 2 to 7 at least 73.9 dB
+down.

@@ -47,6 +47,7 @@ XCVH   p2b  holdb cvh   vdda vss daysine_nand2
 XCVHB  cvh  cvhb        vdda vss daysine_inv
 * CH leaves vcm on p1a, before CF and CS let go of the loop
 XHV    p1ab holdb hv    vdda vss daysine_nand2
+XHVB   hv   hvb         vdda vss daysine_inv
 
 * pin control: mute keeps the pins clamped to vcm after hold falls,
 * until the first level is ready
@@ -93,58 +94,77 @@ XC2Y4  c2yb4 c2y4    vdda vss daysine_inv
 
 * sampling groups of 1, 2 and 4 units, top plate towards OTA2;
 * switches scale with the group, 0.5 um of lvt per unit
+* The bottom plate samples v1 through a transmission gate with an lvt
+* PMOS, because with a standard one the gate reaches 260 kOhm a unit
+* near 1.0 V at ss, -40 C and 1.7 V. A level there had not settled by
+* the end of p2 and came out 0.4 % low.
+* The top plate joins OTA2 through a transmission gate with 1 um of lvt
+* PMOS per unit, because the bottom-plate step at the start of p1 throws
+* the top plate of one half up to 1.18 V, where the lvt NMOS alone is
+* weak at ss, -40 C. Its charge then reached the summing node with a
+* 100 ns tail that code 7 had not settled by the end of p1.
 * CS group g1
 XCS1p    c21p c11p daysine_cu2
 XMS1pn   c11p  c1s1  v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS1pp   c11p  c1sb1 v1p   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1pp   c11p  c1sb1 v1p   vdda  sky130_fd_pr__pfet_01v8_lvt w=1.0  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV1p    c11p  c1v1  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMV1px   c11p  c1v1b vcm   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW1p    c21p  c2v1  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMY1p    c21p  c2y1  yp    vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMY1px   c21p  c2yb1 yp    vdda  sky130_fd_pr__pfet_01v8_lvt w=1.0  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCS1n    c21n c11n daysine_cu2
 XMS1nn   c11n  c1s1  v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS1np   c11n  c1sb1 v1n   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1np   c11n  c1sb1 v1n   vdda  sky130_fd_pr__pfet_01v8_lvt w=1.0  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV1n    c11n  c1v1  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMV1nx   c11n  c1v1b vcm   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW1n    c21n  c2v1  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMY1n    c21n  c2y1  yn    vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMY1nx   c21n  c2yb1 yn    vdda  sky130_fd_pr__pfet_01v8_lvt w=1.0  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * CS group g2
 XCS2p    c22p c12p daysine_cu2_2
 XMS2pn   c12p  c1s2  v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2pp   c12p  c1sb2 v1p   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2pp   c12p  c1sb2 v1p   vdda  sky130_fd_pr__pfet_01v8_lvt w=2.0  l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMV2p    c12p  c1v2  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV2px   c12p  c1v2b vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMW2p    c22p  c2v2  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMY2p    c22p  c2y2  yp    vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMY2px   c22p  c2yb2 yp    vdda  sky130_fd_pr__pfet_01v8_lvt w=2.0  l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCS2n    c22n c12n daysine_cu2_2
 XMS2nn   c12n  c1s2  v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2np   c12n  c1sb2 v1n   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2np   c12n  c1sb2 v1n   vdda  sky130_fd_pr__pfet_01v8_lvt w=2.0  l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMV2n    c12n  c1v2  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV2nx   c12n  c1v2b vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMW2n    c22n  c2v2  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMY2n    c22n  c2y2  yn    vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMY2nx   c22n  c2yb2 yn    vdda  sky130_fd_pr__pfet_01v8_lvt w=2.0  l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * CS group g4
 XCS4p    c24p c14p daysine_cu2_4
 XMS4pn   c14p  c1s4  v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS4pp   c14p  c1sb4 v1p   vdda  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS4pp   c14p  c1sb4 v1p   vdda  sky130_fd_pr__pfet_01v8_lvt w=4.0  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMV4p    c14p  c1v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMV4px   c14p  c1v4b vcm   vdda  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW4p    c24p  c2v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMY4p    c24p  c2y4  yp    vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMY4px   c24p  c2yb4 yp    vdda  sky130_fd_pr__pfet_01v8_lvt w=4.0  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCS4n    c24n c14n daysine_cu2_4
 XMS4nn   c14n  c1s4  v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS4np   c14n  c1sb4 v1n   vdda  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS4np   c14n  c1sb4 v1n   vdda  sky130_fd_pr__pfet_01v8_lvt w=4.0  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMV4n    c14n  c1v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMV4nx   c14n  c1v4b vcm   vdda  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW4n    c24n  c2v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMY4n    c24n  c2y4  yn    vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMY4nx   c24n  c2yb4 yn    vdda  sky130_fd_pr__pfet_01v8_lvt w=4.0  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CF, 4 units: feedback in p1, both plates at vcm in p2
-* 2 um lvt in the loop, about 11 ns with 1.19 pF at ss, -40 C; the
-* 1 um returns to vcm have the whole of p2
+* 2 um lvt in the loop, about 11 ns with 1.19 pF at ss, -40 C. Both
+* plates return to vcm through transmission gates, because the bottom
+* plate's step from the output to vcm throws the top plate up to
+* 0.55 V above vcm, where the lvt NMOS alone is nearly off at ss,
+* -40 C and left 70 mV on CF at the end of p2.
 XCFp     f1p f2p daysine_cu2_4
 XMF1p    f1p   p1r   yp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF1Vp   f1p   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF1Vpx  f1p   cvhb  vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF2pn   f2p   p1r   zp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF2pp   f2p   p1rb  zp    vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF2Vp   f2p   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -152,39 +172,51 @@ XMF2Vpx  f2p   cvhb  vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.
 XCFn     f1n f2n daysine_cu2_4
 XMF1n    f1n   p1r   yn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF1Vn   f1n   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF1Vnx  f1n   cvhb  vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF2nn   f2n   p1r   zn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF2np   f2n   p1rb  zn    vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMF2Vn   f2n   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF2Vnx  f2n   cvhb  vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CH, 4 units: output to vcm in p1, OTA2 input to output in p2
-* 2 um lvt, about 11 ns with 1.19 pF at ss, -40 C
+* 2 um lvt, about 11 ns with 1.19 pF at ss, -40 C. The top plate
+* returns to vcm through a transmission gate, because the output step
+* throws it above vcm as it does the CF top plate.
 XCHp     h1p zp daysine_cu2_4
 XMH1Vp   h1p   hv    vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH1Vpx  h1p   hvb   vcm   vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH1Yp   h1p   p2h   yp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCHn     h1n zn daysine_cu2_4
 XMH1Vn   h1n   hv    vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH1Vnx  h1n   hvb   vcm   vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH1Yn   h1n   p2h   yn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OTA2 reset during hold, lvt at vcm; 2 um settles within a wake cycle
 XMRp     yp    hold  zp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRn     yn    hold  zn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output gates, 2/4 um: under 1 ns against the 1 pF load
+* output gates, 2/2 um against the 1 pF load
+* The PMOS is lvt, because with a standard one the gate reaches 64 kOhm
+* near 1.0 V at ss, -40 C and 1.7 V, where both halves are nearly off.
+* A pin stepping up to a code 2 level was then up to 2 mV short when
+* the levels are read. The lvt PMOS is only 2 um wide, because its
+* channel charge kicks the held pins when p2 ends.
 XMOpn    zp    og    outp  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOpp    zp    ogb   outp  vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOpp    zp    ogb   outp  vdda  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOnn    zn    og    outn  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOnp    zn    ogb   outn  vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOnp    zn    ogb   outn  vdda  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output clamp to vcm while hold or mute is high
 XMKp     outp  clg   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMKn     outn  clg   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire and bottom-plate estimates: 10 fF per Cu2 bottom plate
-Cwyp   yp   vss 30f
-Cwyn   yn   vss 30f
-Cwzp   zp   vss 80f
-Cwzn   zn   vss 80f
+* wire and bottom-plate estimates: 10 fF per Cu2 bottom plate, and
+* OTA2's own pin wiring on y and z. The OTA's inner nets get no
+* estimate, because the OTA subcircuit is also the drawn OTA1.
+Cwyp   yp   vss 35f
+Cwyn   yn   vss 35f
+Cwzp   zp   vss 90f
+Cwzn   zn   vss 90f
 Cwoutp outp vss 20f
 Cwoutn outn vss 20f
 Cwv1p  v1p  vss 30f

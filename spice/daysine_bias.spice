@@ -15,6 +15,9 @@ XMPB2 sb   vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=
 * cascodes, one device a branch because their match does not matter
 XMPAC a1   vpc  sa   vdda sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMPBC vp   vpc  sb   vdda sky130_fd_pr__pfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
+* 130 fF to vdda, so that a1 rising at start-up lifts the floating vp
+* by under 0.1 V through the gate-drain capacitance of the pair
+XCVP  vp   vdda sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * ------------------------------------------------------------------
 * NMOS pair, 1 to 8
@@ -50,19 +53,25 @@ XR6   r5   vss  vss  sky130_fd_pr__res_high_po   w=0.35 l=29.2
 * PMOS cascode gate
 * ------------------------------------------------------------------
 * narrow long diode leaves about 0.3 V across the mirror units
-XMPD  vpc  vpc  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMPD  vpc  vpc  vd   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
+* opens the diode while vpc is held at vss, and drops 2 mV running
+XSPD  vd   pd   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 * one NMOS unit, 0.4 uA
 XMND  vpc  a1   vss  vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------
 * Outputs
 * ------------------------------------------------------------------
-* five units for ib1, 1.0 uA
+* seven units for ib1, 1.4 uA: OTA1 must recover within p1 from the
+* kick of a polarity reversal, which at ss, -40 C with five units
+* left 2.3 mV on its input and 0.29 % of FS on levels 0 and 8
 XMO11 so1  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMO12 so1  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMO13 so1  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMO14 so1  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMO15 so1  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMO16 so1  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMO17 so1  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 * six units for ib2, 1.2 uA
 XMO21 so2  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMO22 so2  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -71,13 +80,13 @@ XMO24 so2  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=
 XMO25 so2  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMO26 so2  vp   vdda vdda sky130_fd_pr__pfet_01v8     w=1    l=4    ad=0.29  as=0.29  pd=2.58  ps=2.58
 * cascodes as wide as their unit count
-XMO1C ib1  vpc  so1  vdda sky130_fd_pr__pfet_01v8     w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58
+XMO1C ib1  vpc  so1  vdda sky130_fd_pr__pfet_01v8     w=7    l=1    ad=2.03  as=2.03  pd=14.58 ps=14.58
 XMO2C ib2  vpc  so2  vdda sky130_fd_pr__pfet_01v8     w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------
-* xb rests at vdda in power-down. The falling pd edge kicks it low
+* xb rests at vdda in power-down. kb falls at release and kicks it low
 * through XCK, and XMPI then drives a1 until the running core charges
 * xb back to vdda through XMPS. Once xb is there no current flows. With
 * pd held low while vdda ramps, xb starts at 0 V and XMPI starts the
@@ -87,16 +96,33 @@ XMPI  a1   xb   vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=
 * two units recharge xb in about 1 us
 XMPS  xb   vp   vdda vdda sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58
 * 130 fF, several times the xb parasitics, for a kick of most of vdda
-XCK   pd   xb   sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCK   kb   xb   sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* kb rises only after pdb has turned XSXB on, and slowly, so that XSXB
+* takes the entry edge through XCK and xb stays at vdda in every sleep.
+* The rise current comes from XMKR, whose gate is still, because a
+* long device switched by pdb couples the release edge into kb and xb.
+* long, about 2 uA, so that kb rises in about 0.1 us
+XMKR  kb   vss  kr   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
+* minimum, for the least channel charge into kr at release
+XMKP  kr   pdb  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+* 32 fF takes that charge, which lifted kr 0.2 V above vdda without it
+XCKR  kr   vss  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* short, kb falls within 2 ns of release
+XMKN  kb   pdb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------
 * Power-down clamps
 * ------------------------------------------------------------------
 * minimum hvt pull-ups, off and nearly leak-free while running
 XSVP  vp   pdb  vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XSVC  vpc  pdb  vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XSXB  xb   pdb  vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-* minimum pull-down
+* The cascode gates go to vss in power-down, so that the cascodes stay
+* on and the mirror drains follow their loads down. A rising cascode
+* gate would lift those floating drains above vdda through its gate
+* capacitance. The mirror leaks about 7 nA this way at the fast corner.
+* minimum pull-downs
+XSVC  vpc  pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XSA1  a1   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------
@@ -105,5 +131,7 @@ XSA1  a1   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=
 Cwvp  vp   vss  5f
 Cwvpc vpc  vss  5f
 Cwa1  a1   vss  5f
+Cwxb  xb   vss  5f
+Cwkb  kb   vss  5f
 
 .ends daysine_bias

@@ -40,76 +40,24 @@ XMT    tail  vbp   vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.1
 * outputs sink at the opposite fold node, which doubles the transconductance
 * and raises the slew current for the same supply current.
 * input quarters, 4 fingers each
-XMIPA1 xp    inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58             $ lvt and short, 0.27 V left for the tail at the slow corner
-XMIPA2 xp    inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMIPA3 xp    inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMIPA4 xp    inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMIPB1 foldp inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMIPB2 foldp inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMIPB3 foldp inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMIPB4 foldp inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMINA1 xn    inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMINA2 xn    inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMINA3 xn    inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMINA4 xn    inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMINB1 foldn inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMINB2 foldn inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMINB3 foldn inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMINB4 foldn inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMIPA  xp    inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58   mult=4 m=4 $ lvt and short, 0.27 V left for the tail at the slow corner
+XMIPB  foldp inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58   mult=4 m=4
+XMINA  xn    inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58   mult=4 m=4
+XMINB  foldn inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58   mult=4 m=4
 
 * recycling mirrors
-XM3P1  xp    xp    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58              $ L = 1 um trades mirror accuracy against the mirror pole
-XM3P2  xp    xp    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4P1  foldn xp    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58              $ same finger as the diode
-XM4P2  foldn xp    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4P3  foldn xp    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4P4  foldn xp    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4P5  foldn xp    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4P6  foldn xp    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4P7  foldn xp    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4P8  foldn xp    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM3N1  xn    xn    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM3N2  xn    xn    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4N1  foldp xn    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4N2  foldp xn    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4N3  foldp xn    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4N4  foldp xn    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4N5  foldp xn    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4N6  foldp xn    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4N7  foldp xn    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XM4N8  foldp xn    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM3P   xp    xp    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=2 m=2 $ L = 1 um trades mirror accuracy against the mirror pole
+XM4P   foldn xp    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=8 m=8 $ same finger as the diode
+XM3N   xn    xn    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=2 m=2
+XM4N   foldp xn    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=8 m=8
 
 * NMOS cascodes, 6.5 uA
 XMCP   outp  vbnc  foldp vss  sky130_fd_pr__nfet_01v8     w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=13 m=13 $ 0.5 uA fingers, wide for a low gate-source voltage
 XMCN   outn  vbnc  foldn vss  sky130_fd_pr__nfet_01v8     w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=13 m=13
 
 * PMOS loads, 6.5 uA, under common-mode control
-XMLP1  lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58              $ 0.5 uA finger, short for little gate load on vctl
-XMLP2  lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLP3  lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLP4  lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLP5  lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLP6  lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLP7  lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLP8  lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLP9  lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLP10 lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLP11 lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLP12 lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLP13 lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN1  lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN2  lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN3  lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN4  lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN5  lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN6  lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN7  lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN8  lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN9  lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN10 lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN11 lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN12 lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMLN13 lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMLP   lsp   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=13 m=13 $ 0.5 uA finger, short for little gate load on vctl
+XMLN   lsn   vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=13 m=13
 
 * PMOS cascodes
 XMKP   outp  vbpc  lsp   vdda sky130_fd_pr__pfet_01v8     w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58   mult=13 m=13 $ one per load finger
@@ -174,20 +122,5 @@ XDP    vbp   pdb   vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1
 XDPC   vbpc  pdb   vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XDR    vrep  pdb   vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XDC    vctl  pdb   vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-
-* ------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------
-
-CWOP   outp  vss   10f
-CWON   outn  vss   10f
-CWIP   inp   vss   5f
-CWIN   inn   vss   5f
-CWFP   foldp vss   5f
-CWFN   foldn vss   5f
-CWXP   xp    vss   5f
-CWXN   xn    vss   5f
-CWT    tail  vss   5f
-CWC    vctl  vss   5f
 
 .ends daysine_ota

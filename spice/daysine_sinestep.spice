@@ -230,29 +230,4 @@ XMB4nx   b4n   bv4b  vcm   vdda  sky130_fd_pr__pfet_01v8     w=5.0  l=0.15 ad=1.
 XMN4n    b4n   bo4   v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMP4n    b4n   bo4b  v1n   vdda  sky130_fd_pr__pfet_01v8     w=5.0  l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-
-* wire and bottom-plate estimates: 1 fF per unit on B plates, 0.2 fF
-* per unit on A plates, plus routing
-Cwxp  xp  vss 20f
-Cwxn  xn  vss 20f
-Cwv1p v1p vss 60f
-Cwv1n v1n vss 60f
-Cwbp  bp  vss 60f
-Cwbn  bn  vss 60f
-Cwa1p a1p vss 30f
-Cwa1n a1n vss 30f
-Cwb1p b1p vss 130f
-Cwb1n b1n vss 130f
-Cwa2p a2p vss 10f
-Cwa2n a2n vss 10f
-Cwb2p b2p vss 28f
-Cwb2n b2n vss 28f
-Cwa3p a3p vss 6f
-Cwa3n a3n vss 6f
-Cwb3p b3p vss 12f
-Cwb3n b3n vss 12f
-Cwa4p a4p vss 13f
-Cwa4n a4n vss 13f
-Cwb4p b4p vss 44f
-Cwb4n b4n vss 44f
 .ends daysine_sinestep
