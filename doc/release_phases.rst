@@ -12,23 +12,23 @@ Run
 ====================  =============================================
 Item                  Value
 ====================  =============================================
-Date                  2026-12-23 06:47 UTC
-Commit                f95174f
+Date                  2026-12-23 08:35 UTC
+Commit                6335f62
 Machine               vm, AMD EPYC, 8 cores, Linux 6.18.44-fc-v5701
 Simulations at once   3
-CPU time of all runs  29.7 min
+CPU time of all runs  30.3 min
 ====================  =============================================
 
-The working tree had changes to ``Makefile``, ``benches/bias.sp``, ``benches/chip.sp``, ``benches/sinestep.sp``, ``ci/run``, ``daysine/chip.py``, ``daysine/levels.py``, ``doc/failures.rst``, ``signoff/daysine.toml``, ``spice/daysine_ampstage.spice``, ``spice/daysine_bias.spice``, ``spice/daysine_ota.spice``, ``spice/daysine_sinestep.spice``, ``tests/test_chip.py`` against that commit (digest 3445d2f758ba of git diff).
+The working tree was clean.
 
-Each simulation ran one bench at one case with one ngspice thread. The CPU time of a run is that of signoff and its ngspice process.
+Each simulation ran one bench at one corner with one ngspice thread. The CPU time of a run is that of signoff and its ngspice process.
 
 =======================  =======  ========
 Run                      CPU (s)  Wall (s)
 =======================  =======  ========
-chip, clk_high           605      610
-chip, before_rising_2ns  569      574
-chip, after_rising_2ns   606      611
+chip, clk_high           605      1104
+chip, before_rising_2ns  608      1107
+chip, after_rising_2ns   607      1103
 =======================  =======  ========
 
 Results
@@ -39,7 +39,7 @@ Ready is the time from the pd release to the first rise of the ready pin. Wake i
 =======================================================  ========  ========  =========  ==============  ===========
 Release                                                  tpd       Ready     Wake       Level error     Rows missed
 =======================================================  ========  ========  =========  ==============  ===========
-in the high phase, 250 ns after the rising edge at 1 us  1.25 us   16.27 us  31.759 us  0.0935 % of FS  none
-2 ns before the rising edge at 2 us                      1.998 us  15.52 us  31.012 us  0.0935 % of FS  none
-2 ns after the rising edge at 1 us                       1.002 us  16.51 us  32.008 us  0.0935 % of FS  none
+in the high phase, 250 ns after the rising edge at 1 us  1.25 us   16.27 us  31.76 us   0.0885 % of FS  none
+2 ns before the rising edge at 2 us                      1.998 us  15.52 us  31.012 us  0.0886 % of FS  none
+2 ns after the rising edge at 1 us                       1.002 us  16.51 us  32.008 us  0.0885 % of FS  none
 =======================================================  ========  ========  =========  ==============  ===========
