@@ -27,69 +27,69 @@ Run
 ====================  =============================================
 Item                  Value
 ====================  =============================================
-Date                  2026-12-23 07:20 UTC
-Commit                f95174f
+Date                  2026-12-23 08:57 UTC
+Commit                f866d1d
 Machine               vm, AMD EPYC, 8 cores, Linux 6.18.44-fc-v5701
 Simulations at once   3
-CPU time of all runs  50.4 min
+CPU time of all runs  42.7 min
 ====================  =============================================
 
-The working tree had changes to ``Makefile``, ``benches/bias.sp``, ``benches/chip.sp``, ``benches/sinestep.sp``, ``ci/run``, ``daysine/chip.py``, ``daysine/levels.py``, ``doc/failures.rst``, ``signoff/daysine.toml``, ``spice/daysine_ampstage.spice``, ``spice/daysine_bias.spice``, ``spice/daysine_ota.spice``, ``spice/daysine_sinestep.spice``, ``tests/test_chip.py`` against that commit (digest 3e545685f396 of git diff). It changed again while the runs went on, so some runs may have read later files.
+The working tree was clean.
 
 Each simulation ran one bench at one corner with one ngspice thread. The CPU time of a run is that of signoff and its ngspice process.
 
 ===============================  =======  ========
 Run                              CPU (s)  Wall (s)
 ===============================  =======  ========
-sinestep at ff_hot_low           134      134
-sinestep at ff_cold_high         193      193
-sinestep at ss_hot_high          137      137
-sinestep at ss_passives_low      159      158
-sinestep at ff_passives_high     146      145
-sinestep at vdda_low_vddd_high   149      149
-sinestep at vdda_high_vddd_low   130      131
-ampstage at ff_hot_low           118      118
-ampstage at ff_cold_high         149      157
-ampstage at ss_hot_high          112      122
-ampstage at ss_passives_low      125      134
-ampstage at ff_passives_high     110      113
-ampstage at vdda_low_vddd_high   116      118
-ampstage at vdda_high_vddd_low   104      105
-ota at ff_hot_low                7        7
-ota at ff_cold_high              8        8
+sinestep at ff_hot_low           156      163
+sinestep at ff_cold_high         188      212
+sinestep at ss_hot_high          139      141
+sinestep at ss_passives_low      181      213
+sinestep at ff_passives_high     153      179
+sinestep at vdda_low_vddd_high   180      188
+sinestep at vdda_high_vddd_low   150      150
+ampstage at ff_hot_low           80       80
+ampstage at ff_cold_high         104      104
+ampstage at ss_hot_high          81       81
+ampstage at ss_passives_low      86       86
+ampstage at ff_passives_high     79       78
+ampstage at vdda_low_vddd_high   83       83
+ampstage at vdda_high_vddd_low   80       80
+ota at ff_hot_low                6        6
+ota at ff_cold_high              7        7
 ota at ss_hot_high               7        7
-ota at ss_passives_low           9        8
-ota at ff_passives_high          8        7
-ota at vdda_low_vddd_high        8        8
-ota at vdda_high_vddd_low        8        7
+ota at ss_passives_low           8        8
+ota at ff_passives_high          7        7
+ota at vdda_low_vddd_high        8        7
+ota at vdda_high_vddd_low        7        7
 loop at ff_hot_low               4        4
-loop at ff_cold_high             6        5
-loop at ss_hot_high              5        4
-loop at ss_passives_low          7        7
-loop at ff_passives_high         5        5
-loop at vdda_low_vddd_high       6        5
+loop at ff_cold_high             5        5
+loop at ss_hot_high              4        4
+loop at ss_passives_low          7        6
+loop at ff_passives_high         4        4
+loop at vdda_low_vddd_high       6        6
 loop at vdda_high_vddd_low       4        4
-clkgen at ff_hot_low             28       32
-clkgen at ff_cold_high           29       33
-clkgen at ss_hot_high            28       33
-clkgen at ss_passives_low        28       29
-clkgen at ff_passives_high       27       28
-clkgen at vdda_low_vddd_high     30       30
-clkgen at vdda_high_vddd_low     31       33
-bias at ff_hot_low               11       11
-bias at ff_cold_high             13       13
-bias at ss_hot_high              11       12
-bias at ss_passives_low          12       13
-bias at ff_passives_high         12       14
-bias at vdda_low_vddd_high       11       13
-bias at vdda_high_vddd_low       12       13
-powerdown at ff_hot_low          103      107
-powerdown at ff_cold_high        122      128
-powerdown at ss_hot_high         105      108
-powerdown at ss_passives_low     105      119
-powerdown at ff_passives_high    117      137
-powerdown at vdda_low_vddd_high  108      130
-powerdown at vdda_high_vddd_low  109      115
+clkgen at ff_hot_low             24       24
+clkgen at ff_cold_high           27       27
+clkgen at ss_hot_high            22       22
+clkgen at ss_passives_low        24       24
+clkgen at ff_passives_high       23       23
+clkgen at vdda_low_vddd_high     24       24
+clkgen at vdda_high_vddd_low     22       21
+bias at ff_hot_low               9        9
+bias at ff_cold_high             9        9
+bias at ss_hot_high              9        9
+bias at ss_passives_low          9        9
+bias at ff_passives_high         9        9
+bias at vdda_low_vddd_high       9        9
+bias at vdda_high_vddd_low       10       9
+powerdown at ff_hot_low          67       66
+powerdown at ff_cold_high        78       77
+powerdown at ss_hot_high         71       71
+powerdown at ss_passives_low     71       71
+powerdown at ff_passives_high    72       71
+powerdown at vdda_low_vddd_high  73       72
+powerdown at vdda_high_vddd_low  72       72
 ===============================  =======  ========
 
 Results
@@ -100,20 +100,20 @@ The table gives, for each bench and case, every row of the specification and of 
 =========  ==================  =========================  ===============  ==============  ============  =============
 Bench      Case                Row                        Figure           Value           Limit         Verdict
 =========  ==================  =========================  ===============  ==============  ============  =============
-sinestep   ff_hot_low          sine_levels                level_error_pct  0.0979 % of FS  at most 0.5   met
-sinestep   ff_cold_high        sine_levels                level_error_pct  0.0992 % of FS  at most 0.5   met
-sinestep   ss_hot_high         sine_levels                level_error_pct  0.0999 % of FS  at most 0.5   met
-sinestep   ss_passives_low     sine_levels                level_error_pct  0.1184 % of FS  at most 0.5   met
-sinestep   ff_passives_high    sine_levels                level_error_pct  0.1001 % of FS  at most 0.5   met
-sinestep   vdda_low_vddd_high  sine_levels                level_error_pct  0.0929 % of FS  at most 0.5   met
-sinestep   vdda_high_vddd_low  sine_levels                level_error_pct  0.0991 % of FS  at most 0.5   met
-ampstage   ff_hot_low          amplitude_codes            gain_error_pct   0.279661 %      at most 1     met
-ampstage   ff_cold_high        amplitude_codes            gain_error_pct   0.12481 %       at most 1     met
-ampstage   ss_hot_high         amplitude_codes            gain_error_pct   0.114436 %      at most 1     met
-ampstage   ss_passives_low     amplitude_codes            gain_error_pct   0.120945 %      at most 1     met
-ampstage   ff_passives_high    amplitude_codes            gain_error_pct   0.129895 %      at most 1     met
-ampstage   vdda_low_vddd_high  amplitude_codes            gain_error_pct   0.162344 %      at most 1     met
-ampstage   vdda_high_vddd_low  amplitude_codes            gain_error_pct   0.132946 %      at most 1     met
+sinestep   ff_hot_low          sine_levels                level_error_pct  0.0918 % of FS  at most 0.5   met
+sinestep   ff_cold_high        sine_levels                level_error_pct  0.0944 % of FS  at most 0.5   met
+sinestep   ss_hot_high         sine_levels                level_error_pct  0.0962 % of FS  at most 0.5   met
+sinestep   ss_passives_low     sine_levels                level_error_pct  0.1691 % of FS  at most 0.5   met
+sinestep   ff_passives_high    sine_levels                level_error_pct  0.096 % of FS   at most 0.5   met
+sinestep   vdda_low_vddd_high  sine_levels                level_error_pct  0.1017 % of FS  at most 0.5   met
+sinestep   vdda_high_vddd_low  sine_levels                level_error_pct  0.0937 % of FS  at most 0.5   met
+ampstage   ff_hot_low          amplitude_codes            gain_error_pct   0.280604 %      at most 1     met
+ampstage   ff_cold_high        amplitude_codes            gain_error_pct   0.126356 %      at most 1     met
+ampstage   ss_hot_high         amplitude_codes            gain_error_pct   0.115187 %      at most 1     met
+ampstage   ss_passives_low     amplitude_codes            gain_error_pct   0.121995 %      at most 1     met
+ampstage   ff_passives_high    amplitude_codes            gain_error_pct   0.130681 %      at most 1     met
+ampstage   vdda_low_vddd_high  amplitude_codes            gain_error_pct   0.162997 %      at most 1     met
+ampstage   vdda_high_vddd_low  amplitude_codes            gain_error_pct   0.133853 %      at most 1     met
 ota        ff_hot_low          ota_gain                   gain_db          71.1583 dB      at least 66   met
 ota        ff_hot_low          ota_gain_swing             gain_swing_db    39.62785 dB     at least 60   missed
 ota        ff_cold_high        ota_gain                   gain_db          71.3816 dB      at least 66   met
@@ -129,26 +129,26 @@ ota        vdda_low_vddd_high  ota_gain_swing             gain_swing_db    63.38
 ota        vdda_high_vddd_low  ota_gain                   gain_db          71.79289 dB     at least 66   met
 ota        vdda_high_vddd_low  ota_gain_swing             gain_swing_db    60.1749 dB      at least 60   met
 loop       ff_hot_low          stability_sinestep         sinestep_pm_deg  88.6739 deg     at least 60   met
-loop       ff_hot_low          stability_amplitude        ampstage_pm_deg  74.5772 deg     at least 60   met
-loop       ff_hot_low          stability_common_mode      cmfb_pm_deg      83.4864 deg     at least 45   met
+loop       ff_hot_low          stability_amplitude        ampstage_pm_deg  74.631 deg      at least 60   met
+loop       ff_hot_low          stability_common_mode      cmfb_pm_deg      83.50505 deg    at least 45   met
 loop       ff_cold_high        stability_sinestep         sinestep_pm_deg  85.52488 deg    at least 60   met
-loop       ff_cold_high        stability_amplitude        ampstage_pm_deg  72.9351 deg     at least 60   met
-loop       ff_cold_high        stability_common_mode      cmfb_pm_deg      82.19226 deg    at least 45   met
+loop       ff_cold_high        stability_amplitude        ampstage_pm_deg  72.768 deg      at least 60   met
+loop       ff_cold_high        stability_common_mode      cmfb_pm_deg      82.14234 deg    at least 45   met
 loop       ss_hot_high         stability_sinestep         sinestep_pm_deg  90.55019 deg    at least 60   met
-loop       ss_hot_high         stability_amplitude        ampstage_pm_deg  74.2804 deg     at least 60   met
-loop       ss_hot_high         stability_common_mode      cmfb_pm_deg      80.24377 deg    at least 45   met
+loop       ss_hot_high         stability_amplitude        ampstage_pm_deg  74.2386 deg     at least 60   met
+loop       ss_hot_high         stability_common_mode      cmfb_pm_deg      80.22852 deg    at least 45   met
 loop       ss_passives_low     stability_sinestep         sinestep_pm_deg  98.10322 deg    at least 60   met
-loop       ss_passives_low     stability_amplitude        ampstage_pm_deg  82.74518 deg    at least 60   met
-loop       ss_passives_low     stability_common_mode      cmfb_pm_deg      84.66324 deg    at least 45   met
+loop       ss_passives_low     stability_amplitude        ampstage_pm_deg  81.96613 deg    at least 60   met
+loop       ss_passives_low     stability_common_mode      cmfb_pm_deg      84.06895 deg    at least 45   met
 loop       ff_passives_high    stability_sinestep         sinestep_pm_deg  87.86051 deg    at least 60   met
-loop       ff_passives_high    stability_amplitude        ampstage_pm_deg  73.1879 deg     at least 60   met
-loop       ff_passives_high    stability_common_mode      cmfb_pm_deg      80.23061 deg    at least 45   met
+loop       ff_passives_high    stability_amplitude        ampstage_pm_deg  73.3084 deg     at least 60   met
+loop       ff_passives_high    stability_common_mode      cmfb_pm_deg      80.27474 deg    at least 45   met
 loop       vdda_low_vddd_high  stability_sinestep         sinestep_pm_deg  96.5721 deg     at least 60   met
-loop       vdda_low_vddd_high  stability_amplitude        ampstage_pm_deg  81.05484 deg    at least 60   met
-loop       vdda_low_vddd_high  stability_common_mode      cmfb_pm_deg      81.84694 deg    at least 45   met
+loop       vdda_low_vddd_high  stability_amplitude        ampstage_pm_deg  79.7534 deg     at least 60   met
+loop       vdda_low_vddd_high  stability_common_mode      cmfb_pm_deg      81.35622 deg    at least 45   met
 loop       vdda_high_vddd_low  stability_sinestep         sinestep_pm_deg  86.89743 deg    at least 60   met
-loop       vdda_high_vddd_low  stability_amplitude        ampstage_pm_deg  73.3085 deg     at least 60   met
-loop       vdda_high_vddd_low  stability_common_mode      cmfb_pm_deg      82.65281 deg    at least 45   met
+loop       vdda_high_vddd_low  stability_amplitude        ampstage_pm_deg  73.4666 deg     at least 60   met
+loop       vdda_high_vddd_low  stability_common_mode      cmfb_pm_deg      82.70561 deg    at least 45   met
 clkgen     ff_hot_low          clock_gap                  gap_ns           7.85205 ns      at least 3    met
 clkgen     ff_hot_low          clock_advance              advance_ns       11.007 ns       at least 1.5  met
 clkgen     ff_cold_high        clock_gap                  gap_ns           4.77449 ns      at least 3    met
@@ -177,18 +177,18 @@ bias       vdda_low_vddd_high  bias_startup               startup_us       1.822
 bias       vdda_low_vddd_high  bias_entry_overshoot       over_vdda_v      0.04499267 V    at most 0.1   met
 bias       vdda_high_vddd_low  bias_startup               startup_us       0.978593 us     at most 5     met
 bias       vdda_high_vddd_low  bias_entry_overshoot       over_vdda_v      0.06988257 V    at most 0.1   met
-powerdown  ff_hot_low          powerdown_current          idda_na          9.95658 nA      at most 200   met
-powerdown  ff_hot_low          powerdown_current_stretch  idda_na          9.95658 nA      at most 50    met (stretch)
-powerdown  ff_cold_high        powerdown_current          idda_na          0.815263 nA     at most 200   met
-powerdown  ff_cold_high        powerdown_current_stretch  idda_na          0.815263 nA     at most 50    met (stretch)
-powerdown  ss_hot_high         powerdown_current          idda_na          1.88297 nA      at most 200   met
-powerdown  ss_hot_high         powerdown_current_stretch  idda_na          1.88297 nA      at most 50    met (stretch)
-powerdown  ss_passives_low     powerdown_current          idda_na          0.600764 nA     at most 200   met
-powerdown  ss_passives_low     powerdown_current_stretch  idda_na          0.600764 nA     at most 50    met (stretch)
-powerdown  ff_passives_high    powerdown_current          idda_na          12.6363 nA      at most 200   met
-powerdown  ff_passives_high    powerdown_current_stretch  idda_na          12.6363 nA      at most 50    met (stretch)
-powerdown  vdda_low_vddd_high  powerdown_current          idda_na          0.600763 nA     at most 200   met
-powerdown  vdda_low_vddd_high  powerdown_current_stretch  idda_na          0.600763 nA     at most 50    met (stretch)
-powerdown  vdda_high_vddd_low  powerdown_current          idda_na          12.6286 nA      at most 200   met
-powerdown  vdda_high_vddd_low  powerdown_current_stretch  idda_na          12.6286 nA      at most 50    met (stretch)
+powerdown  ff_hot_low          powerdown_current          idda_na          9.91013 nA      at most 200   met
+powerdown  ff_hot_low          powerdown_current_stretch  idda_na          9.91013 nA      at most 50    met (stretch)
+powerdown  ff_cold_high        powerdown_current          idda_na          0.815469 nA     at most 200   met
+powerdown  ff_cold_high        powerdown_current_stretch  idda_na          0.815469 nA     at most 50    met (stretch)
+powerdown  ss_hot_high         powerdown_current          idda_na          1.80397 nA      at most 200   met
+powerdown  ss_hot_high         powerdown_current_stretch  idda_na          1.80397 nA      at most 50    met (stretch)
+powerdown  ss_passives_low     powerdown_current          idda_na          0.601555 nA     at most 200   met
+powerdown  ss_passives_low     powerdown_current_stretch  idda_na          0.601555 nA     at most 50    met (stretch)
+powerdown  ff_passives_high    powerdown_current          idda_na          12.6055 nA      at most 200   met
+powerdown  ff_passives_high    powerdown_current_stretch  idda_na          12.6055 nA      at most 50    met (stretch)
+powerdown  vdda_low_vddd_high  powerdown_current          idda_na          0.601355 nA     at most 200   met
+powerdown  vdda_low_vddd_high  powerdown_current_stretch  idda_na          0.601355 nA     at most 50    met (stretch)
+powerdown  vdda_high_vddd_low  powerdown_current          idda_na          12.6051 nA      at most 200   met
+powerdown  vdda_high_vddd_low  powerdown_current_stretch  idda_na          12.6051 nA      at most 50    met (stretch)
 =========  ==================  =========================  ===============  ==============  ============  =============

@@ -450,3 +450,80 @@ short, with a level error of 0.278 % of FS and a 3rd harmonic of the
 levels at -55 dBc. The PMOS of these gates are now lvt, and the chip
 bench then gave 0.055 % of FS with harmonics 2 to 7 at least 73.9 dB
 down.
+
+44. OTA gain at 0.6 V a side at ff, 85 C, 1.7 V
+===============================================
+
+In the crossing case ff_hot_low the OTA bench gives 39.6 dB at 0.6 V a
+side against the project's 60 dB, and 71.2 dB at vcm. BIAS gives
+1.82 uA there, 30 % above tt, and at 0.25 V from each rail both output
+cascodes are in triode. The fold nodes sit at 0.20 to 0.23 V with the
+NMOS output at 0.251 V, and the PMOS loads at 0.20 to 0.23 V below
+vdda with the other output at 1.449 V. Three changes were run in the
+OTA bench on 2026-12-23 at tt, slow, fast and five crossing cases, and
+none is kept:
+
+* Cascode gate diodes longer (NMOS 0.6/12, PMOS 1/4) raised the gain at
+  vcm to 73.5 dB but lowered the swing gain to 36.0 dB in ff_hot_low
+  and to 48.8 dB at tt, because the gates moved away from the rails.
+* Cascode gate diodes shorter (NMOS 0.6/4, PMOS 1/1.5), which is what
+  the earlier trial of wider diodes did, gave 46.5 dB in ff_hot_low.
+  The gain at vcm fell to 65.1 to 66.8 dB, under the 66 dB of ota_gain
+  at every ff case, with the mirror outputs and loads out of
+  saturation.
+* The same diodes with both output cascodes twice as wide gave
+  45.5 dB in ff_hot_low, with the fold nodes at 0.18 to 0.20 V, and
+  68.1 to 70.6 dB at vcm.
+
+Two devices of each output branch must share 0.25 V at the current that
+BIAS gives at 85 C, so the cure is a wider output branch (mirrors,
+cascodes and loads) or a bias current that does not rise with
+temperature, with OTA1 drawn again. The amplitude stage, where the OTA
+swings 0.6 V a side, gives 0.28 % against its 1 % in the same case,
+and the row stays on the pending list.
+
+45. One slow-corner mismatch sample at the sine-step limit
+==========================================================
+
+Run outside CI with `signoff sim --corner slow --samples 5` on
+2026-12-23 at commit f866d1d, on the extracted stage, the sinestep bench gave 0.102 % of FS nominal and
+0.063 to 0.501 % over the five samples. Sample 4 misses the 0.5 % at
+level 10, with levels 8 and 14 at 0.36 and 0.34 %, while its first half
+stays at or under 0.12 %. Levels 10 and 14 are the steps where the
+23-unit group is switched in the negative half, and level 8 follows the
+polarity reversal. Against the nominal run that sample's OTA1 leaves
+its slew 20 to 30 ns later in p2, its NMOS cascode gate sits 25 mV
+lower, its output common mode 14 to 25 mV higher and its input 20 to
+43 mV higher. Both runs end p2 with both outputs still rising together
+and the CMFB control node still moving, on a tail of roughly 150 ns.
+The likely reading, which these runs do not prove, is that the sample's
+mismatch turns that common-mode tail into a differential error of 3 to
+5 mV at those steps. Three changes were run on copies of that sample's
+deck, with its mismatch draws kept, and none cured it:
+
+* ib1 raised by 14 %, by a current source beside BIAS, gave 0.46 % of
+  FS, with level 8 down to 0.21 %.
+* ib2 raised by 15 % in the same way gave 0.50 %.
+* 2 pF on each OTA1 cascode gate gave 0.50 %, and 0.096 % nominal.
+
+The next change to try is a faster common-mode loop in OTA1, which
+needs the OTA drawn again, and the miss stays on the pending list.
+
+46. CPU of the extracted stage
+==============================
+
+Side by side on one machine on 2026-12-23, `signoff run` of
+signoff/daysine.toml took 93.2 CPU-min on the netlists of commit
+9d3d12b, and both configurations took 85.1 CPU-min on commit f866d1d
+(72.2 and 12.9), which is 91 % where 65 % was aimed at. The extracted
+stage costs about 1.6 times the schematic one in each sinestep run
+(234 against 143 s at tt, side by side), with 18 % more time points and a denser matrix
+from its 1,786 wiring capacitors, and it runs eleven times. The KLU
+solver (58 % of the chip bench's CPU, same figures) and one period after
+a short wake in the sinestep bench (half its CPU) are kept. Two more
+changes were run at tt on the schematic stage and are not kept:
+
+* Stage 1 loaded by the input network of stage 2 alone, without OTA2
+  and its feedback and hold capacitors, took 89 s against 97 s.
+* A 20 ns step limit in place of 5 ns took 112 s against 97 s, with the
+  same level error.
