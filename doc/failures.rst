@@ -527,3 +527,9 @@ changes were run at tt on the schematic stage and are not kept:
   and its feedback and hold capacitors, took 89 s against 97 s.
 * A 20 ns step limit in place of 5 ns took 112 s against 97 s, with the
   same level error.
+
+In the CI run on a clean clone of commit 5203377 the chip runs took
+10.6 to 12.2 min, with only the three of them left running for most of
+that time. The same chip deck at slow took 499 s of CPU at 09:00,
+590 s at 10:50 and 730 s in that CI, so the slow run's 12.2 min is over
+the 12 min aimed at on a day when this machine runs slow.

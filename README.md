@@ -82,82 +82,127 @@ clamped to vcm.
 
 ## 4. Results
 
-The figures below come from one `signoff run` of 2026-12-23 on commit
-c859540, in .ci/run on a clean clone, on the schematic netlists with
-estimated wire loads. Every stage bench takes its bias currents from
-daysine_bias, so each corner is judged at the current that the macro
-has there (0.73 and 0.87 uA at slow, 1.32 and 1.58 uA at fast). The sine-step stage is not drawn yet, so no
-figure comes from an extracted layout, and the model rows have no bench
-yet. A blank cell was not measured, and every miss is listed in
-signoff/pending. The limits are the specification's.
+The figures below come from the `signoff run` of both configurations
+in .ci/run on a clean clone of commit 5203377 on 2026-12-23, on one
+machine with eight cores. The same netlists gave the same figures at
+commit f866d1d. The
+sine-step stage is simulated from its extracted layout in every bench
+that contains it (sinestep, chip, powerdown), and every other block
+from its schematic netlist. Every stage bench takes its bias currents
+from daysine_bias, so each corner is judged at the current that the
+macro has there (1.02 and 0.87 uA at slow, 1.40 and 1.20 uA at tt,
+1.85 and 1.58 uA at fast). The model rows have no bench yet. A blank
+cell was not measured, and every miss is listed in signoff/pending. The
+limits are the specification's.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| sine_levels (% of FS) | at most 0.5 | 0.1008 | 0.2856 | 0.0988 |
-| sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | 0.0974 to 0.1099 | | |
-| amplitude_codes (%) | at most 1 | 0.1216 | 0.2140 | 0.1311 |
-| amplitude_codes_mismatch, 5 samples (%) | at most 1 | 0.0846 to 0.1280 | | |
-| function_typical (% of FS) | at most 0.5 | 0.0959 | | |
-| chip level error, every corner (% of FS) | information | 0.0959 | 0.4882 | 0.0923 |
-| function_corners (V) | 1.164 to 1.236 | 1.2055 | 1.2031 | 1.2054 |
-| rest_at_common_mode (mV) | at most 10 | 2.60 | 4.06 | 3.41 |
-| wake_time (us) | at most 40 | 31.26 | 31.26 | 31.26 |
-| running_power (uW) | at most 180 | 131.7 | | |
-| powerdown_current, vddd 1.7 and 1.9 V (nA) | at most 200 | | | 6.19 |
-| powerdown_current_stretch (nA) | at most 50 (stretch) | | | 6.19 |
-| stability_sinestep (deg) | at least 60 | 87.5 | 93.2 | 85.7 |
-| stability_amplitude (deg) | at least 60 | 74.1 | 80.4 | 72.9 |
-| stability_common_mode (deg) | at least 45 | 81.8 | 81.9 | 82.7 |
-| bias_startup, release and supply ramp (us) | at most 5 | 0.95, 0 | 1.24, 0 | 0.74, 0 |
-| harmonics, snr, model_agreement | 50 dB, 64 dB, 0.1 % | model not built | | |
-| sequencer_bench, _reset, _routed, _slack | 0, 0, 0, 0 ns | not built | | |
+| Row | Limit | View | tt | slow | fast |
+|---|---|---|---|---|---|
+| sine_levels (% of FS) | at most 0.5 | extracted | 0.0939 | 0.1021 | 0.0936 |
+| sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | extracted | 0.0914 to 0.0986 | | |
+| amplitude_codes (%) | at most 1 | schematic | 0.1237 | 0.1631 | 0.1339 |
+| amplitude_codes_mismatch, 5 samples (%) | at most 1 | schematic | 0.1078 to 0.1388 | | |
+| function_typical (% of FS) | at most 0.5 | extracted stage | 0.0885 | | |
+| chip level error, every corner (% of FS) | information | extracted stage | 0.0885 | 0.0551 | 0.0865 |
+| function_corners (V) | 1.164 to 1.236 | extracted stage | 1.2049 | 1.2049 | 1.2046 |
+| rest_at_common_mode (mV) | at most 10 | extracted stage | 7.72 | 8.14 | 7.43 |
+| wake_time (us) | at most 40 | extracted stage | 31.26 | 31.26 | 31.26 |
+| running_power (uW) | at most 180 | extracted stage | 159.7 | | |
+| powerdown_current, vddd 1.7 and 1.9 V (nA) | at most 200 | extracted stage | | | 12.6 |
+| powerdown_current_stretch (nA) | at most 50 (stretch) | extracted stage | | | 12.6 |
+| stability_sinestep (deg) | at least 60 | schematic | 89.0 | 96.6 | 86.9 |
+| stability_amplitude (deg) | at least 60 | schematic | 74.3 | 79.8 | 73.5 |
+| stability_common_mode (deg) | at least 45 | schematic | 81.6 | 81.4 | 82.7 |
+| bias_startup, release and supply ramp (us) | at most 5 | schematic | 1.33, 0 | 1.82, 0 | 0.98, 0 |
+| harmonics, snr, model_agreement | 50 dB, 64 dB, 0.1 % | | model not built | | |
+| sequencer_bench, _reset, _routed, _slack | 0, 0, 0, 0 ns | | not built | | |
+
+The drawn stage's own configuration, signoff/daysine_sinestep.toml,
+gave SIGNOFF PASS in the same run. It is judged by the rows in the
+following table.
+
+| Check | Limit | Result |
+|---|---|---|
+| drc | no violation in the kit's KLayout deck (one thread) and in Magic | no violation |
+| lvs | match | 710 devices and 24 ports match |
+| pex | capacitance only | 8,374 fF of wiring |
+| sine_levels on the extracted stage (% of FS) | at most 0.5 at every corner | 0.0939, 0.1022 and 0.0937 at tt, slow and fast |
+| planted fault layout_cf3_unit | caught | caught by lvs |
 
 The project adds rows of its own for plan targets and review cases, in
 the same run.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| ota_gain (dB) | at least 66 | 71.6 | 71.2 | 71.3 |
-| ota_gain_swing (dB) | at least 60 | 64.4 | 64.6 | 63.9 |
-| clock_gap (ns) | at least 3 | 7.20 | 8.00 | 6.56 |
-| clock_advance (ns) | at least 1.5 | 10.29 | 12.66 | 8.62 |
-| flat_output (% of FS) | at most 0.5 | 0.246 | 0.174 | 0.306 |
+| Row | Limit | View | tt | slow | fast |
+|---|---|---|---|---|---|
+| ota_gain (dB) | at least 66 | schematic | 72.2 | 71.9 | 71.8 |
+| ota_gain_swing (dB) | at least 60 | schematic | 62.0 | 63.4 | 60.2 |
+| clock_gap (ns) | at least 3 | schematic | 7.20 | 8.00 | 6.56 |
+| clock_advance (ns) | at least 1.5 | schematic | 10.29 | 12.66 | 8.62 |
+| chip_harmonics, harmonics 2 to 7 of the chip levels (dB) | at least 50 | extracted stage | 65.0 | 73.9 | 64.9 |
+| flat_output (% of FS) | at most 0.5 | extracted stage | 0.362 | 0.260 | 0.439 |
+| bias_entry_overshoot (V) | at most 0.1 | schematic | 0.056 | 0.043 | 0.070 |
 
 The chip bench simulates the sequencer's synthesised gate netlist as
 logic, in Icarus through ngspice's d_cosim bridge, with the kit's
-cells at its pins. As kit cell transistors, one of its flops latched a
-wrong value at the fast corner with its inputs steady, which a tighter
-tolerance cured at three times the run time (failure note 22). The
-running power therefore leaves out the sequencer's own switching. Run
-side by side at tt with `signoff sim` on 2026-12-23, the kit-cell view
-gave 132.12 uW and the logic view 131.68 uW, so that share is about
-0.4 uW. The chip output at the typical corner is plotted in
-doc/chip_tt.png, made by `make chip` from the same netlists.
+cells at its pins (failure note 22). Its worst harmonic of the
+first-period levels is the 7th at tt and fast and the 4th at slow. The
+chip output at the typical corner is plotted in doc/chip_tt.png, made
+by `make chip` from the same netlists.
 
 The stage-level figures against the plan's targets were read from the
-same run's logs: OTA open-loop gain 71.6 dB at tt, unity-gain frequency
-10.9 MHz into 3 pF at tt and 8.6 MHz at slow (the plan's target is
-10 MHz, which is not a row), OTA1 supply current 29.7 uA and OTA2
-35.7 uA at tt, bias start-up 1.24 us at the slow corner.
+same run's logs: OTA unity-gain frequency 14.8 MHz into 3 pF at tt and
+11.8 MHz at slow (the plan's target is 10 MHz, which is not a row),
+OTA1 supply current 41.8 uA and OTA2 35.7 uA at tt.
 
-The five mismatch samples of the stage rows run at tt in CI. Run at the
-slow corner outside CI (`signoff sim`, 2026-12-23), one sample misses
-each stage limit, which the specification holds at every corner:
-sine_levels 0.171 to 0.525 % of FS and amplitude_codes 0.167 to
-1.143 %. Both stand on the pending list with the pattern of their
-errors.
+Some runs fall outside CI and are recorded with their commit:
+
+* The five mismatch samples of the stage rows run at tt in CI. At the
+  slow corner (`signoff sim --samples 5`, 2026-12-23, commit f866d1d)
+  the extracted sinestep bench gave 0.102 % of FS nominal and 0.063 to
+  0.501 % over the samples, so one sample misses 0.5 % (failure note
+  45, on the pending list). The ampstage bench gave 0.163 % nominal and
+  0.138 to 0.320 % over its samples at commit 6335f62, which has the
+  same netlists.
+* `make crossings` runs each block bench at the specification's
+  crossings of supply, temperature, passives and unequal supplies and
+  writes doc/crossings.rst. One project row misses there, ota_gain_swing
+  at ff, 85 C and 1.7 V (failure note 44, on the pending list).
+* `make release` runs the chip bench with pd released in the clk high
+  phase and 2 ns before and after a rising edge, and writes
+  doc/release_phases.rst. Every release meets every row, with ready 15.5
+  to 16.5 us after the release.
+
+### 4.1 Layout
+
+The sine-step stage is drawn by one Magic script,
+layout/daysine_sinestep.tcl, from the kit's device generators. The 480
+Cu1 units of both halves form one common-centroid array with a ring of
+dummies, with top plates and bottom plates on separate tracks, and
+OTA1 has its input quarters and mirrors in common centroid. The
+following table compares the schematic and the extracted stage in the
+sinestep bench. The extracted figures are those of the run above, and
+the schematic ones come from `signoff sim --schematic` at commit
+f866d1d, which has the same netlists.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| level error, schematic (% of FS) | 0.0981 | 0.1145 | 0.0990 |
+| level error, extracted (% of FS) | 0.0939 | 0.1021 | 0.0936 |
+
+The stage covers 120,081 um^2 and carries 8,374 fF of extracted wiring
+capacitance. Its layout is plotted in doc/layout.png, made by
+`make layout-png`.
 
 ## 5. Use
 
 The project needs these tools on the PATH: `signoff` (the project's
 sign-off command; `signoff help`), ngspice with its d_cosim bridge to
 Icarus Verilog, Icarus Verilog (iverilog and vvp), yosys with
-read_slang, and python3 with numpy, scipy, matplotlib and pytest
-(requirements.txt).
-The SKY130 kit must be under PDK_ROOT. `signoff run` prints a verdict
-as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list,
-signoff/pending.
+read_slang, Magic, KLayout and netgen for the layout and its checks,
+and python3 with numpy, scipy, matplotlib and pytest
+(requirements.txt). The SKY130 kit must be under PDK_ROOT. `signoff
+run` prints a verdict as its last line, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending
+list, signoff/pending.
 
 The main job simulates the whole macro at the typical corner from
 power-down release, prints its figures and writes doc/chip_tt.png:
@@ -165,14 +210,17 @@ power-down release, prints its figures and writes doc/chip_tt.png:
     make chip
 
 The tests regenerate the sequencer netlist and its compiled logic view,
-run the unit tests and then `signoff run` on every configuration in
-signoff/:
+build the layout, run the unit tests and then `signoff run` on every
+configuration in signoff/:
 
     make test
 
 One bench at one corner while designing:
 
     make sim BENCH=sinestep CORNER=slow
+
+The runs outside CI are `make crossings` and `make release`, and
+`make layout-png` redraws doc/layout.png.
 
 ## 6. Files
 
@@ -181,43 +229,65 @@ The source tree is laid out as follows.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block; daysine_seq.spice is generated by `make seq`, daysine_seq_cosim.spice is the sequencer's logic view |
+| layout/ | the Magic script that draws the sine-step stage |
 | benches/ | ngspice testbenches, one for each group of rows, and the sequencer's pin wrapper for d_cosim |
 | rtl/ | sequencer RTL |
 | daysine/ | gate netlist to SPICE, level finder, chip figures, plot |
-| scripts/ | sequencer synthesis |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
+| scripts/ | sequencer synthesis, layout plot, crossing and release runs |
+| signoff/ | sign-off configurations, the locked limits, the pending list |
 | tests/ | unit tests, synthetic staircases (tests/cases), planted faults (tests/faults) |
-| doc/ | design review, failures, plots |
+| doc/ | design review, failures, crossing and release results, plots |
 
 ## 7. Benches
 
 Each bench is a plain ngspice deck in benches/, run by `signoff` at
 each corner with one thread. The times are the wall times of each run
-in the same `signoff run` of 2026-12-23 on commit c859540, with up to
-eight runs sharing eight cores.
+in the same CI run, with up to eight runs sharing eight cores.
 
 | Bench | Contents | Rows | Time a run |
 |---|---|---|---|
-| sinestep | stage 1 with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, two periods | sine_levels, sine_levels_mismatch | 4.7 to 5.6 min |
-| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 2.1 to 2.3 min |
-| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 6 to 24 s |
-| ota | open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | about 12 s |
-| bias | pd release from all-zero nodes and a 10 us supply ramp, loaded by two OTAs | bias_startup | about 18 s |
-| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | about 36 s |
-| powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | 2.4 to 2.7 min |
-| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, flat_output | 8.6 to 9.7 min |
+| sinestep | stage 1, extracted, with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, the first period after a 1 us wake | sine_levels, sine_levels_mismatch | 3.2 to 4.0 min |
+| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.5 to 1.6 min |
+| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 3 to 9 s |
+| ota | open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 6 to 7 s |
+| bias | pd release from all-zero nodes, a second power-down entry and a 10 us supply ramp, loaded by two OTAs | bias_startup, bias_entry_overshoot | about 9 s |
+| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 25 to 28 s |
+| powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | about 1.4 min |
+| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, chip_harmonics, flat_output | 10.6 to 12.2 min |
 
-The chip bench exceeds the plan's 8 min and the sinestep bench its
-3 min, and both stay on the pending list. The whole CI (.ci/run on a
-clean clone, with `make test` and its `signoff run`) took 17.1 min of
-wall time and 94.2 CPU-min on eight cores on 2026-12-23, at commit
-c859540. The bias block in the stage benches costs a little CPU. Side
-by side at tt on 2026-12-23, eight runs sharing eight cores, the
-benches took 316 against 291 s (sinestep), 127 against 111 s
-(ampstage), 6.1 against 5.0 s (loop) and 11.3 against 5.3 s (ota, now
-with a transient copy of each OTA) with BIAS against the ideal
-currents. Side by side
-at tt on the same machine, with four runs sharing its eight cores, a
-chip run took 16.8 min with the sequencer as kit cells and 12.3 min
-with its logic in Icarus, in the first version of that view, before
-the change at its pins of failure note 23.
+The whole CI (.ci/run on a clean clone, with `make test` and its
+`signoff run` of both configurations) took 21.1 min of wall time and
+92.2 CPU-min on eight cores on 2026-12-23, at commit 5203377. The chip
+runs took 10.6 to 12.2 min there, and the slow one misses the 12 min
+aimed at for CI's full load, although only the three chip runs were
+left running for most of that time. The same chip deck at slow took
+499 s of CPU at 09:00, 730 s in that CI at 10:30 and 590 s at 10:50 on
+the same machine, so the time of one run varied by up to half over the
+day, and the chip bench needs less CPU to hold 12 min with a margin.
+
+The CPU of the benches was compared side by side on one machine on
+2026-12-23, between the netlists of commit 9d3d12b and those of commit
+f866d1d. The following table gives the user time of one run of each
+tree for each bench, the two run at the same time, and the user and
+system time of a whole `signoff run` of each tree with four runs at a
+time, the two partly at the same time.
+
+| Bench | Runs in CI | 9d3d12b (s) | f866d1d (s) |
+|---|---|---|---|
+| sinestep, a run at tt | 8 and 3 | 281 | 202 (extracted) |
+| ampstage, a run at tt | 8 | 130 | 107 |
+| chip, a run at tt | 3 | 655 | 486 |
+| powerdown, both vddd runs at fast | 2 | 225 | 145 |
+| clkgen, a run at tt | 3 | 46 | 39 |
+| bias, a run at tt | 3, and 3 for the planted fault | 22 | 13 |
+| loop, a run at tt | 3 | 7 | 6 |
+| ota, a run at tt | 3 | 6 | 8 |
+| signoff run of daysine.toml | | 5,595 | 4,333 |
+| signoff run of daysine_sinestep.toml | | | 776 |
+
+The new netlists take 91 % of the earlier CPU where 65 % was aimed at,
+because each of the eleven runs of the extracted stage costs about 1.6
+times the schematic one (234 against 143 s at tt, side by side). The
+chip bench takes 8.1 min of CPU at tt against the plan's 8 min, and the
+sinestep bench 3.4 to 3.9 min against its 3 min. All three stay on the
+pending list (failure note 46).
