@@ -211,30 +211,17 @@ set stage_gates {
     XRPB   daysine_inv    {a rp    y rpb}
     XRN    daysine_nor2   {a p1rb  b polb   y rn}
     XRNB   daysine_inv    {a rn    y rnb}
-    XS1B   daysine_inv    {a s1    y s1b}
-    XS1X   daysine_inv    {a s1b   y s1x}
-    XBV1   daysine_nand2  {a s1    b p1hb   y bv1}
-    XBV1B  daysine_inv    {a bv1   y bv1b}
-    XBO1B  daysine_nand2  {a s1    b p2h    y bo1b}
-    XBO1   daysine_inv    {a bo1b  y bo1}
-    XS2B   daysine_inv    {a s2    y s2b}
-    XS2X   daysine_inv    {a s2b   y s2x}
-    XBV2   daysine_nand2  {a s2    b p1hb   y bv2}
-    XBV2B  daysine_inv    {a bv2   y bv2b}
-    XBO2B  daysine_nand2  {a s2    b p2h    y bo2b}
-    XBO2   daysine_inv    {a bo2b  y bo2}
-    XS3B   daysine_inv    {a s3    y s3b}
-    XS3X   daysine_inv    {a s3b   y s3x}
-    XBV3   daysine_nand2  {a s3    b p1hb   y bv3}
-    XBV3B  daysine_inv    {a bv3   y bv3b}
-    XBO3B  daysine_nand2  {a s3    b p2h    y bo3b}
-    XBO3   daysine_inv    {a bo3b  y bo3}
-    XS4B   daysine_inv    {a s4    y s4b}
-    XS4X   daysine_inv    {a s4b   y s4x}
-    XBV4   daysine_nand2  {a s4    b p1hb   y bv4}
-    XBV4B  daysine_inv    {a bv4   y bv4b}
-    XBO4B  daysine_nand2  {a s4    b p2h    y bo4b}
-    XBO4   daysine_inv    {a bo4b  y bo4}
+}
+
+# group select decode, the same six gates for each group
+foreach group {1 2 3 4} {
+    lappend stage_gates \
+        XS${group}B   daysine_inv    [list a s$group    y s${group}b] \
+        XS${group}X   daysine_inv    [list a s${group}b y s${group}x] \
+        XBV$group     daysine_nand2  [list a s$group    b p1hb y bv$group] \
+        XBV${group}B  daysine_inv    [list a bv$group   y bv${group}b] \
+        XBO${group}B  daysine_nand2  [list a s$group    b p2h  y bo${group}b] \
+        XBO$group     daysine_inv    [list a bo${group}b y bo$group]
 }
 
 # OTA port nets
