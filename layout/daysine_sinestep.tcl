@@ -965,23 +965,23 @@ proc ota_pad {layer x y width height} {
 
 # Each metal runs on past the cut along its own direction, vertical for
 # metal1 stubs and metal3 trunks and horizontal for metal2 tracks.
-proc ota_via1 {x y} {
-    ota_cut via1 0.26 $x $y
-    ota_pad m1 $x $y 0.26 0.38
-    ota_pad m2 $x $y 0.38 0.26
+# Cut size, then lower and upper metal pads as width and height
+set ota_via_rules {
+    via1  {0.26  m1 0.26 0.38  m2 0.38 0.26}
+    via2  {0.28  m2 0.38 0.28  m3 0.34 0.40}
+    via3  {0.32  m3 0.42 0.32  m4 0.33 0.33}
 }
 
-proc ota_via2 {x y} {
-    ota_cut via2 0.28 $x $y
-    ota_pad m2 $x $y 0.38 0.28
-    ota_pad m3 $x $y 0.34 0.40
+proc ota_via {cut x y} {
+    lassign [dict get $::ota_via_rules $cut] size lower lower_w lower_h upper upper_w upper_h
+    ota_cut $cut $size $x $y
+    ota_pad $lower $x $y $lower_w $lower_h
+    ota_pad $upper $x $y $upper_w $upper_h
 }
 
-proc ota_via3 {x y} {
-    ota_cut via3 0.32 $x $y
-    ota_pad m3 $x $y 0.42 0.32
-    ota_pad m4 $x $y 0.33 0.33
-}
+proc ota_via1 {x y} { ota_via via1 $x $y }
+proc ota_via2 {x y} { ota_via via2 $x $y }
+proc ota_via3 {x y} { ota_via via3 $x $y }
 
 # Poly contact with li and metal1 landing
 proc ota_polycont {x y} {
