@@ -1115,7 +1115,9 @@ proc ota_gate_geometry {cell} {
         pad_y $pad_y gate_x $gate_x pad_x $pad_x]
 }
 
-proc ota_gate_draw_cell {cell} {
+# Frame, table entry and geometry of a gate cell, set in the caller
+proc ota_gate_unpack {cell} {
+    upvar frame frame spec spec geom geom height height rail rail length length width width centre centre
     set frame  [ota_gate_frame]
     set spec   [dict get [ota_gate_table] $cell]
     set geom   [ota_gate_geometry $cell]
@@ -1124,6 +1126,10 @@ proc ota_gate_draw_cell {cell} {
     set length [dict get $frame length]
     set width  [dict get $spec width]
     set centre [dict get $spec centre]
+}
+
+proc ota_gate_draw_cell {cell} {
+    ota_gate_unpack $cell
 
     ota_new_cell $cell
 
@@ -1210,14 +1216,7 @@ proc daysine_gates_draw {} {
 
 # Pins in the cell's own um with the cell's width and height
 proc daysine_gate_pins {cell} {
-    set frame  [ota_gate_frame]
-    set spec   [dict get [ota_gate_table] $cell]
-    set geom   [ota_gate_geometry $cell]
-    set height [dict get $frame height]
-    set rail   [dict get $frame rail]
-    set length [dict get $frame length]
-    set width  [dict get $spec width]
-    set centre [dict get $spec centre]
+    ota_gate_unpack $cell
     set pad_y  [dict get $geom pad_y]
     set pins [dict create]
     foreach name {a b} pad_x [dict get $geom pad_x] {
