@@ -9,7 +9,7 @@ BENCH   ?= chip
 CONFIGS := $(wildcard signoff/*.toml)
 TOPS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps seq seqcheck layout layout-png chip sim test pytest signoff crossings release clean
+.PHONY: all deps seq seqcheck seqflow seq-layout-png layout layout-png chip sim test pytest signoff crossings release clean
 
 all: seq layout
 
@@ -28,6 +28,19 @@ seq:
 # the committed netlist must be the one that the RTL gives
 seqcheck: seq
 	git diff --exit-code -- spice/daysine_seq.spice
+
+# ------------------------------------------------------------------
+# Sequencer through the stock flow, with routed timing
+# ------------------------------------------------------------------
+SEQFLOW_DIR := build/seqflow
+SEQFLOW_GDS := $(SEQFLOW_DIR)/orfs/results/sky130hd/daysine_seq/seqflow/6_final.gds
+
+seqflow:
+	bash scripts/seqflow.sh $(SEQFLOW_DIR)
+
+# doc/seq_layout.png is committed, and this target regenerates it
+seq-layout-png: seqflow
+	$(PYTHON_EXE) scripts/layout_png.py $(SEQFLOW_GDS) doc/seq_layout.png
 
 # ------------------------------------------------------------------
 # Sine-step stage layout from its Magic script
