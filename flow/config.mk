@@ -45,7 +45,6 @@ export PLACE_DENSITY      = 0.60
 
 # The tie cell is padded at every legalisation, because conb_1 beside
 # some cells breaks npc.2 in the kit's rule deck.
-export PRE_DETAIL_PLACE_TCL             = $(DAYSINE_ROOT)/flow/pad_tie.tcl
-export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(DAYSINE_ROOT)/flow/pad_tie.tcl
-export PRE_CTS_TCL                      = $(DAYSINE_ROOT)/flow/pad_tie.tcl
-export PRE_GLOBAL_ROUTE_TCL             = $(DAYSINE_ROOT)/flow/pad_tie.tcl
+export PRE_DETAIL_PLACE_TCL = $(DAYSINE_ROOT)/flow/pad_tie.tcl
+export PRE_CTS_TCL          = $(DAYSINE_ROOT)/flow/pad_tie.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(DAYSINE_ROOT)/flow/pad_tie.tcl
