@@ -533,3 +533,32 @@ In the CI run on a clean clone of commit 5203377 the chip runs took
 that time. The same chip deck at slow took 499 s of CPU at 09:00,
 590 s at 10:50 and 730 s in that CI, so the slow run's 12.2 min is over
 the 12 min aimed at on a day when this machine runs slow.
+
+47. Noise of the recycling OTA
+==============================
+
+The model bench, run at commit 6bf8e4b on 2026-12-23 by `signoff sim`,
+estimates the SNR from DC to 500 kHz at 62.7, 64.2 and 61.5 dB at tt,
+slow and fast, against 64 dB. The plan's noise budget took 189 uV at
+the output for OTA1 and 128 uV for OTA2, and the model finds 450 and
+376 uV at tt. In a .noise of the OTA at the fast corner, 5 MHz, the two
+diodes of the recycling mirrors give 63 % of the output noise and the
+1:4 mirror outputs 18 %, while the input pair gives 16 %, because the
+mirror multiplies its diode's noise current by four. The autozero of
+stage 1 doubles the OTA1 white noise, as the reset sample and the
+transfer sample are independent, and OTA2 adds its 1/f noise, which no
+correlated double sampling removes. Three changes were run through the
+model's block simulations at the fast corner, and none is kept:
+
+* 3 pF on each OTA2 output in the amplitude stage gave 63.0 dB.
+* The same with the recycling mirrors at L = 2 um gave 64.0 dB (63.98),
+  with ota_gain_swing at 60.1 dB and stability_amplitude at 61.1 deg on
+  the schematic at fast.
+* The same with the mirrors at L = 3 um gave 64.6 dB, with
+  ota_gain_swing at 58.3 dB against its 60 dB at fast, because the
+  longer mirror outputs leave saturation at the 0.15 V that the fold
+  nodes sit at.
+
+The mirror length trades noise against swing in this OTA, and a cure
+needs an OTA with less noise from its current mirrors, drawn again. The
+row stays on the pending list with its best figure.
