@@ -9,7 +9,7 @@ BENCH   ?= chip
 CONFIGS := $(wildcard signoff/*.toml)
 TOPS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps seq seqcheck seqflow seq-layout-png layout layout-png chip sim test pytest signoff crossings release clean
+.PHONY: all deps seq seqcheck seqflow seq-layout-png layout layout-png chip sim test pytest signoff crossings release sheet clean
 
 all: seq layout
 
@@ -93,6 +93,10 @@ signoff:
 # block benches at the crossings of the supply, temperature and process ranges
 crossings: deps
 	$(PYTHON) scripts/crossings.py crossings
+
+# datasheet plots from the model runs of the last signoff run of daysine.toml
+sheet:
+	$(PYTHON) -m daysine.sheet build/signoff/daysine/spec/model doc
 
 # chip bench with pd released at three phases of clk
 release: deps seq
