@@ -17,6 +17,9 @@ module daysine_seq (
     localparam logic [3:0] WAKE = 4'd12;
 
     logic [1:0] sync;
+    logic [2:0] gain_sync1;
+    logic [2:0] gain_sync2;
+    logic [2:0] gain_previous;
     logic [3:0] count;
     logic [3:0] step_next;
     logic [2:0] phase_next;
@@ -37,19 +40,26 @@ module daysine_seq (
     assign sel = {1'b1, select};
 
     // ------------------------------------------------------------------
-    // Rising edge: synchroniser, wake count, step
+    // Rising edge: synchronisers, wake count, step
     // ------------------------------------------------------------------
 
-    // Only sync[0] has a data input that differs from its reset value at
-    // pd release, so only the synchroniser sees the asynchronous edge.
+    // Only sync[0] and gain_sync1 have data inputs that can differ from
+    // their reset values at pd release, so only the first stages of the
+    // two synchronisers see an asynchronous edge.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
-            sync     <= 2'b00;
-            count    <= 4'd0;
-            hold1    <= 1'b1;
-            select   <= 3'b111;
+            sync          <= 2'b00;
+            gain_sync1    <= 3'd0;
+            gain_sync2    <= 3'd0;
+            gain_previous <= 3'd0;
+            count         <= 4'd0;
+            hold1         <= 1'b1;
+            select        <= 3'b111;
         end else begin
-            sync <= {sync[0], 1'b1};
+            sync          <= {sync[0], 1'b1};
+            gain_sync1    <= gain;
+            gain_sync2    <= gain_sync1;
+            gain_previous <= gain_sync2;
 
             if (sync[1]) begin
                 if (!hold1) begin
@@ -86,8 +96,11 @@ module daysine_seq (
             hold2 <= hold1;
             ready <= !hold2;
 
-            if (!hold1 && count == 4'd0)
-                gain_q <= gain;
+            // The code is taken only when the last two synchronised samples
+            // agree. A pin change inside the sampling window of one edge then
+            // gives the old or the new code, never a mix of their bits.
+            if (!hold1 && count == 4'd0 && gain_sync2 == gain_previous)
+                gain_q <= gain_sync2;
         end
     end
 

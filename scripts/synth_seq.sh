@@ -41,8 +41,9 @@ yosys -q -l "$build/synth.log" -p "
 # ------------------------------------------------------------------
 
 # Every flop must take clk itself, and pol, hold2, gain_q and ready must sit
-# in the kit's falling-edge cells. The 16 flops are sync 2, count 4,
-# hold1, select 3, pol, hold2, gain_q 3 and ready.
+# in the kit's falling-edge cells. The 25 flops are sync 2, gain_sync1 3,
+# gain_sync2 3, gain_previous 3, count 4, hold1, select 3, pol, hold2,
+# gain_q 3 and ready.
 awk '
     /^ *sky130_fd_sc_hd__/          { cell = $1; clock = ""; output = "" }
     /\.CLK(_N)?\(/                 { clock = $0; sub(/.*\(/, "", clock); sub(/\).*/, "", clock) }
@@ -55,7 +56,7 @@ awk '
         if (falling != wanted) { print "flop " cell " driving " output " has the wrong clock edge"; bad++ }
     }
     END {
-        if (flops != 16) { print "expected 16 flops, found " flops; bad++ }
+        if (flops != 25) { print "expected 25 flops, found " flops; bad++ }
         exit bad > 0
     }' "$gates" >&2 || { echo "synth_seq.sh: clock check failed on $gates" >&2; exit 1; }
 

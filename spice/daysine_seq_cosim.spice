@@ -16,13 +16,13 @@
 * ------------------------------------------------------------------
 * Input pins
 * ------------------------------------------------------------------
-* Liberty pin capacitance: 16 flop clocks of 1.8 fF, the pd inverter,
-* one mux2 input for each gain bit
-Cclk   clk   vss 28.5f
+* Liberty pin capacitance: 25 flop clocks of 1.8 fF, the pd inverter,
+* one synchroniser flop input for each gain bit
+Cclk   clk   vss 44.6f
 Cpd    pd    vss 3.1f
-Cg0    gain0 vss 1.9f
-Cg1    gain1 vss 1.9f
-Cg2    gain2 vss 1.9f
+Cg0    gain0 vss 2.0f
+Cg1    gain1 vss 2.0f
+Cg2    gain2 vss 2.0f
 
 * threshold at half of vddd, so that no edge passes through an
 * unknown state into the flops

@@ -76,6 +76,12 @@ in reset, hold1 releases stage 1 at step 0, hold2 releases stage 2 and
 the output clamp when p1 falls in step 0, and ready rises one cycle
 later. The first valid period ends about 31 us after pd is released.
 
+The gain pins pass two flops of their own on p1. When p1 falls in step
+0, gain_q takes the synchronised code only if it equals the sample of
+the cycle before, and otherwise keeps its code for another period. A
+new code that is on the pins at the rising edge of p1 that starts step
+14 is applied from the next step 0, and a later one a period after.
+
 In power-down the clock is gated on vddd ahead of its shifter, every
 phase is low, the bias and both OTAs are off and the outputs are
 clamped to vcm.
