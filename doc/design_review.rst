@@ -102,14 +102,15 @@ The findings of the first review are listed in the following table.
      - The clock is gated by a latch clock gate on vddd that changes
        only while clk is low. CLKGEN holds p2 off until the first p1.
        The sequencer leaves reset through two flops on p1.
-     - clkgen bench (six release phases), seqbench pending
+     - clkgen bench (six release phases), seqbench (20 pd release
+       offsets across the clock period, sequencer_bench and
+       sequencer_reset)
    * - R12
      - An asynchronous gain code switched a CS group during a transfer.
      - minor
      - gain_q is taken on the falling edge of p1 in step 0, so CS groups
        change only before the p2 that samples step 0.
-     - seqbench pending; RTL simulation in Icarus recorded in the
-       README
+     - seqbench on the RTL and the gate netlist (sequencer_bench)
    * - R13
      - Faults that rerun chip rows at every corner put CI near 30 min.
      - minor
@@ -218,7 +219,9 @@ on a clean clone. The findings are listed in the following table.
      - medium
      - A two-flop synchroniser on p1 and a code accepted only when two
        successive samples agree.
-     - pending (the sequencer bench is not built)
+     - seqbench (sequencer_bench), with a code change at every
+       position of the period and 3 to 4 changes whose bits straddle
+       the sampling edges
    * - D5
      - No chip or clock-generator run had vdda different from vddd.
        The claim that the powerdown bench ran only at vddd 1.9 V was

@@ -6,6 +6,14 @@ set -euo pipefail
 
 cd "$(dirname "$0")/.."
 
+# --netlist stops after the clock check and writes only under $build
+netlist_only=false
+case "${1:-}" in
+    "")        ;;
+    --netlist) netlist_only=true ;;
+    *)         echo "usage: synth_seq.sh [--netlist]" >&2; exit 2 ;;
+esac
+
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 library=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 build=${SEQ_BUILD:-build/seq}
@@ -59,6 +67,10 @@ awk '
         if (flops != 25) { print "expected 25 flops, found " flops; bad++ }
         exit bad > 0
     }' "$gates" >&2 || { echo "synth_seq.sh: clock check failed on $gates" >&2; exit 1; }
+
+if $netlist_only; then
+    exit 0
+fi
 
 # ------------------------------------------------------------------
 # SPICE subcircuit
