@@ -75,15 +75,17 @@ The findings of the first review are listed in the following table.
    * - R7
      - The noise budget left out terms, 1 to 3 dB of margin left.
      - minor
-     - Cu1 is 5 um x 5 um and Cu2 12 um x 12 um. The model is to carry
-       every sampling and reset event.
-     - model bench (snr), pending
+     - Cu1 is 5 um x 5 um and Cu2 12 um x 12 um. The model carries
+       every sampling and reset event and both OTAs' noise from .noise.
+     - model bench (snr) at every corner, a miss at tt and fast
+       (section 5)
    * - R8
      - 10 fF of array coupling across CF moves levels by 0.12 % of FS.
      - serious if drawn so
-     - The model is to take each step's capacitances from the simulated
-       netlist. The array keeps input-side and output-side nets apart.
-     - model bench (model_agreement), pending with the layout
+     - The model takes each step's capacitances from the extracted
+       netlist, MIM units and wiring. The array keeps input-side and
+       output-side nets apart.
+     - model bench (model_agreement) on the extracted stage (section 5)
    * - R9
      - 54 dB of OTA gain gave 0.55 % gain error.
      - minor
@@ -144,10 +146,10 @@ The four cases of the second reading are listed in the following table.
      - A model built from stage 1 alone cannot see OTA2 compression at
        0.6 V per side, so the harmonics row could pass wrongly.
      - serious
-     - The model is to take the code-7 output levels of stage 2, or
-       OTA2 gain against swing, from a transistor bench at each corner,
-       and compute harmonics at the macro output.
-     - model bench (harmonics), pending
+     - The model takes OTA2's DC transfer against output swing from a
+       transistor run at each corner, and computes the harmonics at the
+       macro output.
+     - model bench (harmonics) at every corner (section 5)
    * - S3
      - The clock shifter kept switching in power-down while the module
        clock ran, and the powerdown bench left clk undefined.
@@ -199,9 +201,10 @@ on a clean clone. The findings are listed in the following table.
        sampling capacitor acquiring in p1 pulls them away from the
        level.
      - serious for the user
-     - The drive window is to be stated as the ADC's acquisition
-       window, with a bench case of a resetting sampling capacitor.
-     - pending (the datasheet and its ampstage case are not built)
+     - The drive window is stated as the ADC's acquisition window in
+       the datasheet, section 4.4, and benched with a resetting
+       sampling capacitor.
+     - drive bench, project row drive_window (section 5)
    * - D3
      - At pd assertion the start-up capacitor lifted a bias node
        0.79 V above vdda at the fast corner, at every sleep entry.
@@ -231,3 +234,53 @@ on a clean clone. The findings are listed in the following table.
        beside the specification's crossings of process, temperature
        and passives.
      - make crossings, recorded in doc/crossings.rst
+
+5. Runs that close the review
+=============================
+
+The cases closed by the model, the drive bench and the sequencer bench
+were run in the `signoff run` of .ci/run on a clean clone of commit
+26f7976 on 2026-12-23. Their figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - No.
+     - Run
+     - What it does
+     - Result (tt, slow, fast)
+   * - R7
+     - model bench, snr
+     - kT/C of every sampling and reset event at the corner's
+       temperature, OTA1 noise through its autozero, OTA2 noise while
+       amplifying and holding, each from .noise with its closed-loop
+       bandwidth, DC to 500 kHz through the hold
+     - 62.7, 64.2, 61.5 dB against 64 dB; missed at tt and fast
+       (failure note 47)
+   * - R8
+     - model bench, model_agreement
+     - each step's capacitances read from the extracted netlist, MIM
+       units and 1,755 wiring capacitors, solved for charge on both
+       summing nodes, against the extracted stage's 16 levels
+     - 0.0165, 0.0803, 0.0218 % of FS against 0.1 %
+   * - S2
+     - model bench, harmonics
+     - OTA2's DC transfer against output swing from a transistor run at
+       each corner, applied to the amplify and hold phases, over 32
+       fixed-seed draws of the MIM units
+     - 64.65, 64.68, 64.63 dB against 50 dB; the planted fault
+       ampstage_cf_two_units drives the peaks into the swing limit
+       and is caught
+   * - D2
+     - drive bench, drive_window
+     - each pin at code 7 into 0.5 pF reset to vcm, acquiring for the
+       last 100 ns of p2; the same acquiring late in p1 for
+       information
+     - 0.125, 0.216, 0.126 % against 1 %; late in p1 about 32.6 %
+   * - D4
+     - seqbench, sequencer_bench and sequencer_reset
+     - gain code changed at six points of every step and 3 to 4
+       across the sampling edges, on the RTL and the gate netlist
+     - 0 failures and 0 unknown outputs in 10,423 checks of each
+       view; the planted fault seq_pol_early is caught

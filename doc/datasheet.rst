@@ -1,0 +1,354 @@
+=========================================
+Daysine switched-capacitor sine generator
+=========================================
+
+1. Description
+==============
+
+Daysine is a hard macro for a SKY130 optical-transceiver chip. From a
+1 MHz clock it drives a 62.5 kHz sine of 1.2 V peak differential, at
+amplitude code 7, into the module's diagnostic-monitor ADC for
+in-field self-test, and then sleeps. The sine is built by stepped
+feedback capacitance. A fully differential sine-step stage switches
+nested groups of a MIM-capacitor array, so that each of the 16 charge
+transfers of a period lands on sin((k + 1/2) pi / 8), and an amplitude
+stage scales the staircase by G/4 and holds each level for a whole
+clock period. The unit counts round the sine to 0.105 % of full scale,
+with no trim.
+
+The macro contains a cascode current reference with a start-up branch,
+a non-overlapping two-phase clock generator, level shifters from the
+digital to the analog supply, and a sequencer in sky130_fd_sc_hd cells.
+
+2. Block diagram
+================
+
+The blocks and their main signals are drawn below. LS marks a
+vddd-to-vdda level shifter.
+
+::
+
+              vdda                                               vddd
+               |                                                  |
+  pd ---+---------------LS--> BIAS (start-up, pd) --ib1, ib2--> OTA1, OTA2
+        |
+  clk --+-> CLKGATE (vddd) --LS--> CLKGEN --p1 p1a p2 p2a--+--> both stages
+        |                                                  |
+        +-> SEQ (sky130_fd_sc_hd on vddd) <------ p1 ------+
+  gain[2:0] -> | sel pol hold1 hold2 gain_q --LS--> switch decoders
+               | ready
+  refp --1k--> SINESTEP: Cin 44 u -> OTA1, groups 127/23/7/39 u --> v1p/v1n
+  refn --1k-->   offset stored in p1, charge transfer in p2            |
+  vcm  ------->                                                      v
+               AMPSTAGE: CS 1/2/4 u -> OTA2, CF 4 u, CH 4 u, output gates --> outp/outn
+
+Unit Cu1 is a 5 um x 5 um cap_mim_m3_1 (53 fF) and Cu2 a 12 um x 12 um
+one (295 fF).
+
+3. Pins
+=======
+
+The pins of daysine_top are listed in the following table.
+
+=========  =========  =============  ==============================================
+Pin        Direction  Level          Function
+=========  =========  =============  ==============================================
+vdda       supply     1.7 to 1.9 V   analog supply
+vddd       supply     1.7 to 1.9 V   sequencer and clock gate supply
+vss        ground     0 V            common ground
+clk        input      vddd           1 MHz clock, 50 % duty
+pd         input      vddd           power-down, high sleeps, asynchronous
+gain0..2   input      vddd           amplitude code G, taken at step 0
+vcm        input      vdda / 2       common-mode voltage
+refp       input      vcm + 0.3 V    reference, through the module's 1 kOhm
+refn       input      vcm - 0.3 V    reference, through the module's 1 kOhm
+outp       output     vcm +/- 0.6 V  sine to the ADC, 1 pF load
+outn       output     vcm +/- 0.6 V  sine to the ADC, 1 pF load
+ready      output     vddd           high from the first valid period
+=========  =========  =============  ==============================================
+
+Code G gives an output of G/4 of the stage-1 staircase. Codes 2 to 7
+are specified. Code 1 gives a quarter and code 0 mutes the output,
+and neither is specified.
+
+4. Operation and timing
+=======================
+
+4.1 Clock phases
+----------------
+
+p1 follows clk high and p2 clk low, through the clock gate, a level
+shifter and the clock generator, with a non-overlap gap and early
+copies p1a and p2a that open the bottom-plate switches first. The
+phases do the following in each clock period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Phase
+     - Sine-step stage
+     - Amplitude stage
+   * - p1
+     - OTA1 is in unity gain, Cin takes the reference of the current
+       polarity, and the selected groups store the OTA1 offset.
+     - CS gives its charge to CF, and CH samples the output.
+   * - p2
+     - Cin returns to vcm and its charge moves onto the selected
+       groups, now from the OTA1 input to its output.
+     - CS samples the stage-1 level, CF rests at vcm, and CH alone
+       holds the output.
+
+The sequencer is clocked by p1. sel changes on the rising edge of p1,
+and pol on the falling edge of p1 half a cycle before its step. In
+each quarter period step 0 closes s1 to s4, step 1 s2 to s4, step 2
+s3 and s4 and step 3 s4 alone, and the order then runs back. The
+output of step k lags the stage-1 level by half a cycle.
+
+4.2 Wake-up
+-----------
+
+When pd falls, the sequencer leaves reset through two flops on p1 and
+counts 12 wake cycles with both stages held in reset, their
+common-mode capacitors precharged and the pins clamped to vcm. The
+following events follow the release.
+
+=========================================  ================================
+Event                                      Time after pd falls
+=========================================  ================================
+bias currents within 5 % of their value    bias_startup in section 5
+reset leaves the sequencer                 second rising edge of p1
+hold1 falls, stage 1 starts at step 0      after 12 more cycles
+hold2 falls, the clamp opens               when p1 falls in step 0
+ready rises                                one cycle later, 15.5 to 16.5 us
+end of the first valid period              wake_time in section 5
+=========================================  ================================
+
+The ready times are those of the chip bench with pd released at three
+phases of clk, run outside CI at commit 6335f62 and recorded in
+doc/release_phases.rst.
+
+4.3 Gain code
+-------------
+
+The gain pins pass a two-flop synchroniser on p1. When p1 falls in
+step 0, the code is taken only if the last two synchronised samples
+agree, and otherwise the previous code stays for another period. A
+code on the pins at the rising edge of p1 that starts step 14 is
+applied from the next step 0.
+
+4.4 Drive window
+----------------
+
+The output pins are driven by the amplitude stage only during a drive
+window in p2. For the rest of each period the pins hold their level on
+their own load, with no driver, so an ADC must acquire within the drive
+window and release the pins before it ends. The window is given in the
+following table, measured in the drive bench of the run of section 5
+at 1 MHz from the falling edge of clk.
+
+==============================  =====  =====  =====
+Edge (ns after clk falls)       tt     slow   fast
+==============================  =====  =====  =====
+pins driven from                88.5   108.8  74.9
+p2 ends, pins released          512.1  515.3  510.1
+==============================  =====  =====  =====
+
+With a 0.5 pF sampling capacitor on each pin, reset to vcm and
+acquiring for the last 100 ns before clk rises, the acquired levels at
+code 7 are within the figures of drive_window in section 5. The same
+capacitor acquiring late in p1, while the pins float, takes about a
+third off the level (32.6 to 32.7 %). Other acquisition windows have
+not been simulated.
+
+5. Electrical characteristics
+=============================
+
+The figures below come from `signoff run` of both configurations in
+.ci/run on a clean clone of commit 26f7976 on 2026-12-23. Conditions
+are code 7, references of 0.6 V differential through 1 kOhm, vcm at
+vdda / 2 and 1 pF on each pin. The corners are tt (1.8 V, 27 C), slow
+(ss, 1.7 V, -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and
+C). The view says whether a figure comes from the model, from
+schematics, or with the sine-step stage extracted from its layout. The
+limits are the specification's, and the project's own rows are marked
+(project).
+
+The figures at each corner are listed in the following table.
+
+=================================================  ======================  ================  ================  ======  ============
+Figure                                             Limit                   View              tt                slow    fast
+=================================================  ======================  ================  ================  ======  ============
+Sine-step stage level error (sine_levels)          <= 0.5 % of FS          extracted         0.0939            0.1021  0.0936
+Same, 5 mismatch samples (sine_levels_mismatch)    <= 0.5 % of FS          extracted         0.0914 to 0.0986
+Amplitude code gain error (amplitude_codes)        <= 1 %                  schematic         0.124             0.163   0.134
+Same, 5 mismatch samples                           <= 1 %                  schematic         0.108 to 0.139
+Macro level error, code 7 (function_typical)       <= 0.5 % of FS          extracted stage   0.0885            0.0550  0.0865
+Fundamental, peak differential (function_corners)  1.164 to 1.236 V        extracted stage   1.2049            1.2049  1.2046
+Output rest error (rest_at_common_mode)            <= 10 mV                extracted stage   7.71              8.14    7.43
+Wake time (wake_time)                              <= 40 us                extracted stage   31.26             31.26   31.26
+Running power, both supplies (running_power)       <= 180 uW               extracted stage   159.8             105.8   230.7
+Power-down current of vdda, vddd 1.7 and 1.9 V     <= 200 nA (50 stretch)  extracted stage                             12.61, 12.55
+Phase margin, sine-step stage                      >= 60 deg               schematic         89.0              96.6    86.9
+Phase margin, amplitude stage                      >= 60 deg               schematic         74.3              79.8    73.5
+Phase margin, common mode, worst                   >= 45 deg               schematic         81.6              81.4    82.7
+Bias start-up after pd release                     <= 5 us                 schematic         1.33              1.82    0.98
+Harmonics 2 to 7, worst of 32 draws (harmonics)    >= 50 dB (60 stretch)   model             64.65             64.68   64.63
+SNR, DC to 500 kHz, estimate (snr)                 >= 64 dB                model             62.72 miss        64.21   61.53 miss
+Model against extracted levels (model_agreement)   <= 0.1 % of FS          model, extracted  0.0165            0.0803  0.0218
+Sequencer bench mismatches (sequencer_bench)       0                       RTL and gates     0
+Unknown outputs after reset (sequencer_reset)      0                       RTL and gates     0
+Routing violations (sequencer_routed)              0                       routed            0
+Worst slack, 5 % derate (sequencer_slack)          >= 0 ns                 routed            0.106
+OTA gain at vcm (project)                          >= 66 dB                schematic         72.2              71.9    71.8
+OTA gain at 0.3 and 0.6 V a side (project)         >= 60 dB                schematic         62.0              63.4    60.2
+Clock non-overlap (project)                        >= 3 ns                 schematic         7.20              8.00    6.56
+Clock advance of p1a, p2a (project)                >= 1.5 ns               schematic         10.29             12.66   8.62
+Harmonics 2 to 7 of the macro levels (project)     >= 50 dB                extracted stage   65.0              74.0    64.9
+Flat output between equal levels (project)         <= 0.5 % of FS          extracted stage   0.361             0.260   0.439
+Bias node above vdda at pd entry (project)         <= 0.1 V                schematic         0.056             0.043   0.070
+ADC acquisition in the drive window (project)      <= 1 %                  schematic         0.125             0.216   0.126
+=================================================  ======================  ================  ================  ======  ============
+
+The five mismatch samples of the stage rows run at the typical corner.
+Running power is specified at the typical corner and power-down
+current at the fast corner only, and the other power figures are given
+for information. The macro level error is judged at every corner by
+wake_time, on the first valid period. A figure marked miss is on the
+list of section 11.
+
+6. Output spectrum
+==================
+
+Because each level is held for a whole clock period, the output
+carries images of the fundamental around every multiple of the clock.
+The 15th and 17th harmonics, at 937.5 and 1062.5 kHz, are inherent to
+16 steps a period, at -23.5 and -24.6 dBc after the hold's sinc
+roll-off. They are not a row, and the filter that removes them is
+later work. The harmonics 2 to 7 come from rounding, mismatch and OTA2
+compression.
+
+The harmonics are compared in the following table, from the same run.
+The model gives the macro output levels from the stage-1 levels and
+OTA2's transfer against swing, nominal and over 32 fixed-seed draws
+of the MIM units. The chip bench gives the 16 levels of the first
+period of the whole macro in transistors.
+
+======================================  ===========  ===========  ===========
+Harmonics 2 to 7 below the fundamental  tt           slow         fast
+======================================  ===========  ===========  ===========
+model, nominal levels                   64.96 dB     64.99 dB     64.94 dB
+model, worst of 32 draws                64.65 dB     64.68 dB     64.63 dB
+chip bench, transistor levels           65.00 dB     73.95 dB     64.88 dB
+======================================  ===========  ===========  ===========
+
+The 7th harmonic sets every figure but the chip's at slow, where the
+4th does. It is the rounding of the unit counts, which alone gives
+65.0 dB, and the model and the transistors agree on it within 0.1 dB
+at tt and fast. At slow the transistor levels carry errors that cancel
+part of the rounding at the 7th harmonic. The spectrum of the model's
+nominal output at tt is plotted below, made by `make sheet` from the
+same run. The rows take the harmonics from the 16-point DFT of the
+levels, without the hold's sinc roll-off, which the plot includes and
+which lowers the 7th harmonic by a further 3 dB.
+
+.. image:: model_spectrum.png
+
+The model's stage-1 level errors follow the extracted stage's at every
+corner, as plotted below. The largest difference, 0.080 % of FS, is at
+slow in step 8, the first step after the polarity reverses, which the
+model treats like any other step.
+
+.. image:: level_errors.png
+
+7. Noise
+========
+
+The noise is an estimate. ngspice has no periodic noise analysis, so
+the model adds the kT/C of every sampling and reset event at the
+corner's temperature to the OTA noise from .noise, each shaped by its
+closed-loop bandwidth, and keeps the share of the held samples that
+lies from DC to 500 kHz (77.4 %). The OTA noise is integrated from
+10 Hz. The following table gives each term at the output, averaged
+over the 16 steps, before that share.
+
+==========================  =========  =========  =========
+Term (uV rms)               tt         slow       fast
+==========================  =========  =========  =========
+summing node reset          125        102        148
+reference sampling          83         68         97
+OTA1 with its autozero      450        377        521
+CS sampling                 111        92         129
+CF2 reset                   84         69         98
+OTA2 while amplifying       376        318        434
+CH sampling                 84         69         98
+OTA2 while holding          321        273        352
+in band, all terms          619        521        710
+SNR at 1.2049 V peak        62.7 dB    64.2 dB    61.5 dB
+==========================  =========  =========  =========
+
+The SNR misses 64 dB at tt and fast.
+
+The OTA terms dominate. Most of the OTA noise comes from the diodes
+of its recycling current mirrors, and the autozero of stage 1 doubles
+its white part (failure note 47).
+
+8. Power-down
+=============
+
+With pd high the clock is gated on vddd ahead of its shifter, every
+phase is low, the bias and both OTAs are off and the outputs are
+clamped to vcm. The analog supply current is that of powerdown_current
+in section 5, at the fast corner with vddd at 1.7 and 1.9 V. The
+outputs rest on vcm within rest_at_common_mode while powered down and
+until the first period.
+
+9. Layout
+=========
+
+The sine-step stage is drawn by one Magic script from the kit's device
+generators. The 480 Cu1 units of both halves form one common-centroid
+array with a ring of dummies, with input-side and output-side nets on
+separate tracks, and OTA1 has its input quarters and mirrors in common
+centroid. The stage covers 120,081 um^2 and carries 8,374 fF of
+extracted wiring capacitance. It is clean in the kit's DRC deck and in
+Magic, and its extracted netlist matches the schematic in 710 devices
+and 24 ports.
+
+.. image:: layout.png
+
+The sequencer goes through the kit's stock OpenROAD flow on sky130hd
+into a die of 2,827 um^2 with 150 cells besides fill, 25 of them flops,
+at 55 % utilisation, routed with no violation. Its worst slack at the
+slow and fast corners with a 5 % derate is that of sequencer_slack in
+section 5, a hold path between the two flops of the gain synchroniser at the
+fast corner. The plot below is drawn by `make seq-layout-png` from the
+same flow at commit 26f7976.
+
+.. image:: seq_layout.png
+
+10. Output waveform
+===================
+
+The chip bench simulates the whole macro from power-down release at
+the typical corner, with the extracted sine-step stage and the
+sequencer's synthesised gate netlist. Its output is plotted below,
+drawn by `python3 -m daysine.plot` from the chip bench's folder at tt
+in the run of section 5.
+
+.. image:: chip_tt.png
+
+11. Figures not met
+===================
+
+The following figures miss their limit and stay on the pending list,
+each with its failure note.
+
+* snr, the noise estimate of section 7, at tt and fast (failure note
+  47).
+* ota_gain_swing of the project at the crossing of the fast process at
+  85 C with vdda 1.7 V, 39.6 dB against 60 dB, run outside CI
+  (doc/crossings.rst, failure note 44).
+* sine_levels_mismatch at the slow corner, one of five samples at
+  0.501 % of FS against 0.5 %, run outside CI (failure note 45).
+* The CPU budget of the benches (failure note 46).

@@ -89,15 +89,15 @@ clamped to vcm.
 ## 4. Results
 
 The figures below come from the `signoff run` of both configurations
-in .ci/run on a clean clone of commit 5203377 on 2026-12-23, on one
-machine with eight cores. The same netlists gave the same figures at
-commit f866d1d. The
+in .ci/run on a clean clone of commit 26f7976 on 2026-12-23, on one
+machine with eight cores. The datasheet, doc/datasheet.rst, gives the
+same figures with the timing, noise and spectrum behind them. The
 sine-step stage is simulated from its extracted layout in every bench
 that contains it (sinestep, chip, powerdown), and every other block
 from its schematic netlist. Every stage bench takes its bias currents
 from daysine_bias, so each corner is judged at the current that the
 macro has there (1.02 and 0.87 uA at slow, 1.40 and 1.20 uA at tt,
-1.85 and 1.58 uA at fast). The model rows have no bench yet. A blank
+1.85 and 1.58 uA at fast). A blank
 cell was not measured, and every miss is listed in signoff/pending. The
 limits are the specification's.
 
@@ -108,19 +108,22 @@ limits are the specification's.
 | amplitude_codes (%) | at most 1 | schematic | 0.1237 | 0.1631 | 0.1339 |
 | amplitude_codes_mismatch, 5 samples (%) | at most 1 | schematic | 0.1078 to 0.1388 | | |
 | function_typical (% of FS) | at most 0.5 | extracted stage | 0.0885 | | |
-| chip level error, every corner (% of FS) | information | extracted stage | 0.0885 | 0.0551 | 0.0865 |
+| chip level error, every corner (% of FS) | information | extracted stage | 0.0885 | 0.0550 | 0.0865 |
 | function_corners (V) | 1.164 to 1.236 | extracted stage | 1.2049 | 1.2049 | 1.2046 |
 | rest_at_common_mode (mV) | at most 10 | extracted stage | 7.72 | 8.14 | 7.43 |
 | wake_time (us) | at most 40 | extracted stage | 31.26 | 31.26 | 31.26 |
-| running_power (uW) | at most 180 | extracted stage | 159.7 | | |
+| running_power (uW) | at most 180 | extracted stage | 159.8 | | |
 | powerdown_current, vddd 1.7 and 1.9 V (nA) | at most 200 | extracted stage | | | 12.6 |
 | powerdown_current_stretch (nA) | at most 50 (stretch) | extracted stage | | | 12.6 |
 | stability_sinestep (deg) | at least 60 | schematic | 89.0 | 96.6 | 86.9 |
 | stability_amplitude (deg) | at least 60 | schematic | 74.3 | 79.8 | 73.5 |
 | stability_common_mode (deg) | at least 45 | schematic | 81.6 | 81.4 | 82.7 |
 | bias_startup, release and supply ramp (us) | at most 5 | schematic | 1.33, 0 | 1.82, 0 | 0.98, 0 |
-| harmonics, snr, model_agreement | 50 dB, 64 dB, 0.1 % | | model not built | | |
-| sequencer_bench, _reset, _routed, _slack | 0, 0, 0, 0 ns | | not built | | |
+| harmonics, worst of 32 draws (dB) | at least 50 (60 stretch) | model | 64.65 | 64.68 | 64.63 |
+| snr, DC to 500 kHz, estimate (dB) | at least 64 | model | 62.72 (miss) | 64.21 | 61.53 (miss) |
+| model_agreement (% of FS) | at most 0.1 | model, extracted | 0.0165 | 0.0803 | 0.0218 |
+| sequencer_bench, sequencer_reset | 0, 0 | RTL and gates | 0, 0 | | |
+| sequencer_routed, sequencer_slack | 0, at least 0 ns | routed | 0, 0.106 ns | | |
 
 The drawn stage's own configuration, signoff/daysine_sinestep.toml,
 gave SIGNOFF PASS in the same run. It is judged by the rows in the
@@ -146,13 +149,26 @@ the same run.
 | chip_harmonics, harmonics 2 to 7 of the chip levels (dB) | at least 50 | extracted stage | 65.0 | 73.9 | 64.9 |
 | flat_output (% of FS) | at most 0.5 | extracted stage | 0.362 | 0.260 | 0.439 |
 | bias_entry_overshoot (V) | at most 0.1 | schematic | 0.056 | 0.043 | 0.070 |
+| drive_window, ADC acquisition in the last 100 ns of p2 (%) | at most 1 | schematic | 0.125 | 0.216 | 0.126 |
+
+Each planted fault is a patch in tests/faults that `signoff run`
+applies to a copy of the project. All four were caught in the same run,
+as the following table shows.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bias_no_startup | the start-up injector of BIAS drives an unconnected net | bias_startup, 10 to 19 us against 5 us |
+| ampstage_cf_two_units | CF of the amplitude stage takes the two-unit bundle | harmonics of the model, 17.3 to 19.8 dB against 50 dB |
+| layout_cf3_unit | one unit of the p half's 7-unit group drawn into the n half's 127-unit group | lvs of the drawn stage |
+| seq_pol_early | pol reversed one step early in the RTL | sequencer_bench, 2,340 mismatches |
 
 The chip bench simulates the sequencer's synthesised gate netlist as
 logic, in Icarus through ngspice's d_cosim bridge, with the kit's
 cells at its pins (failure note 22). Its worst harmonic of the
 first-period levels is the 7th at tt and fast and the 4th at slow. The
-chip output at the typical corner is plotted in doc/chip_tt.png, made
-by `make chip` from the same netlists.
+chip output at the typical corner is plotted in doc/chip_tt.png, drawn
+by `python3 -m daysine.plot` from the same run's chip folder at tt
+(`make chip` draws it from a run of its own).
 
 The stage-level figures against the plan's targets were read from the
 same run's logs: OTA unity-gain frequency 14.8 MHz into 3 pF at tt and
@@ -226,7 +242,14 @@ One bench at one corner while designing:
     make sim BENCH=sinestep CORNER=slow
 
 The runs outside CI are `make crossings` and `make release`, and
-`make layout-png` redraws doc/layout.png.
+`make layout-png` redraws doc/layout.png. `make seqflow` takes the
+sequencer through the stock OpenROAD flow into build/seqflow, and
+`make seq-layout-png` draws doc/seq_layout.png from it. After a
+`signoff run` of signoff/daysine.toml, `make sheet` draws the
+datasheet's model plots, doc/model_spectrum.png and
+doc/level_errors.png, from the model bench's run folders.
+
+The datasheet is doc/datasheet.rst.
 
 ## 6. Files
 
@@ -238,11 +261,12 @@ The source tree is laid out as follows.
 | layout/ | the Magic script that draws the sine-step stage |
 | benches/ | ngspice testbenches, one for each group of rows, the sequencer's pin wrapper for d_cosim, the sequencer's bench and reference model |
 | rtl/ | sequencer RTL |
-| daysine/ | gate netlist to SPICE, level finder, chip figures, plot |
-| scripts/ | sequencer synthesis and bench, layout plot, crossing and release runs |
+| flow/ | the sequencer's configuration, constraints and STA script for the stock OpenROAD flow |
+| daysine/ | gate netlist to SPICE, level finder, chip figures, level and noise model with its block simulations, plots |
+| scripts/ | sequencer synthesis, bench and flow, layout plot, crossing and release runs |
 | signoff/ | sign-off configurations, the locked limits, the pending list |
 | tests/ | unit tests, synthetic staircases (tests/cases), planted faults (tests/faults) |
-| doc/ | design review, failures, crossing and release results, plots |
+| doc/ | datasheet, design review, failures, crossing and release results, plots |
 
 ## 7. Benches
 
@@ -252,14 +276,33 @@ in the same CI run, with up to eight runs sharing eight cores.
 
 | Bench | Contents | Rows | Time a run |
 |---|---|---|---|
-| sinestep | stage 1, extracted, with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, the first period after a 1 us wake | sine_levels, sine_levels_mismatch | 3.2 to 4.0 min |
-| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.5 to 1.6 min |
-| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 3 to 9 s |
+| sinestep | stage 1, extracted, with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, the first period after a 1 us wake | sine_levels, sine_levels_mismatch | 4.1 to 5.0 min |
+| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.5 to 1.8 min |
+| drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1 | drive_window | about 1 min |
+| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 4 to 9 s |
 | ota | open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 6 to 7 s |
 | bias | pd release from all-zero nodes, a second power-down entry and a 10 us supply ramp, loaded by two OTAs | bias_startup, bias_entry_overshoot | about 9 s |
-| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 25 to 28 s |
-| powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | about 1.4 min |
-| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, chip_harmonics, flat_output | 10.6 to 12.2 min |
+| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 25 to 26 s |
+| powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | about 1.6 min |
+| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, chip_harmonics, flat_output | 8.7 to 9.9 min |
+| model | command `python3 -m daysine.model`: benches/model_blocks.sp, then the sinestep deck on the extracted stage, then the model | harmonics, snr, model_agreement | 3.9 to 4.5 min |
+| seqbench | command scripts/seqbench.sh, no corner | sequencer_bench, sequencer_reset | 1 s |
+| seqflow | command scripts/seqflow.sh, no corner | sequencer_routed, sequencer_slack | 1.1 min |
+
+The model bench runs once at each corner with the extracted stage as
+its cell. benches/model_blocks.sp gives OTA1 and OTA2 at their BIAS
+currents (DC transfer against output swing, open-loop response and
+.noise with the inputs held for AC), one Cu1 and one Cu2 unit, the
+kit's MIM mismatch coefficient and the channel charge of the OTA1
+reset switch. daysine/model.py then reads every MIM unit and wiring
+capacitor of the extracted stage and solves the charge on both summing
+nodes for each of the 16 steps, with finite gain from the transfer,
+injection and settling. It takes CS, CF and CH from the amplitude
+stage's netlist and the OTA2 transfer for the amplify and hold phases,
+draws the MIM units with 32 fixed seeds for the harmonics, and sums
+the noise terms of the datasheet's section 7. It then runs the sinestep
+deck on the extracted stage and compares the 16 level errors. Nothing
+is read from another bench.
 
 The sequencer bench, seqbench, is a command and not a deck. It runs
 once, with no corner. scripts/seqbench.sh synthesises the RTL in the
@@ -283,14 +326,18 @@ both runs.
 One seqbench run took 0.8 s of user time on one core, outside CI.
 
 The whole CI (.ci/run on a clean clone, with `make test` and its
-`signoff run` of both configurations) took 21.1 min of wall time and
-92.2 CPU-min on eight cores on 2026-12-23, at commit 5203377. The chip
-runs took 10.6 to 12.2 min there, and the slow one misses the 12 min
-aimed at for CI's full load, although only the three chip runs were
-left running for most of that time. The same chip deck at slow took
-499 s of CPU at 09:00, 730 s in that CI at 10:30 and 590 s at 10:50 on
-the same machine, so the time of one run varied by up to half over the
-day, and the chip bench needs less CPU to hold 12 min with a margin.
+`signoff run` of both configurations) took 26.6 min of wall time and
+109.7 CPU-min on eight cores on 2026-12-23, at commit 26f7976. The
+run before the model, the drive bench and the sequencer's bench and
+flow were added took 21.1 min and 92.2 CPU-min at commit 5203377 on
+the same machine earlier that day. The new parts are the model at
+three corners (3.9 to 4.5 min a run), the planted fault
+ampstage_cf_two_units, which reruns the model at three corners, the
+drive bench at three corners, the flow (1.1 min) and the sequencer
+bench, about 29 CPU-min by their run times, so the rest of the run took
+less than at commit 5203377. The time of one run varies by up to half
+over a day on this machine (failure note 46), and the two CI runs were
+not made side by side.
 
 The CPU of the benches was compared side by side on one machine on
 2026-12-23, between the netlists of commit 9d3d12b and those of commit
