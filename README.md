@@ -325,6 +325,17 @@ both runs.
 
 One seqbench run took 0.8 s of user time on one core, outside CI.
 
+The flow bench, seqflow, runs the stock OpenROAD flow on sky130hd
+with the configuration and constraints in flow/, and then OpenSTA on
+the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners, one at a time, with a 5 % derate on cells and
+nets. The flow synthesises the RTL itself and maps hold2 to a
+set-flop behind a clock inverter, where scripts/synth_seq.sh uses a
+falling-edge set-reset flop, so the routed netlist and the simulated
+one differ in that flop. Its figures count routing DRC, antenna, slew,
+capacitance and fanout violations, and the worst setup, hold and
+recovery slack over both corners.
+
 The whole CI (.ci/run on a clean clone, with `make test` and its
 `signoff run` of both configurations) took 26.6 min of wall time and
 109.7 CPU-min on eight cores on 2026-12-23, at commit 26f7976. The
