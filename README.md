@@ -376,3 +376,13 @@ times the schematic one (234 against 143 s at tt, side by side). The
 chip bench takes 8.1 min of CPU at tt against the plan's 8 min, and the
 sinestep bench 3.4 to 3.9 min against its 3 min. All three stay on the
 pending list (failure note 46).
+
+The benches whose netlists the gain synchroniser changed were run side
+by side on one machine on 2026-12-23, on commit 35519a3 (before it)
+and commit 3039d44, the two trees at the same time. Their figures
+agree, and the following table gives the user time of one run.
+
+| Bench | 35519a3 (s) | 3039d44 (s) |
+|---|---|---|
+| chip, a run at tt (d_cosim logic) | 650 | 649 |
+| powerdown, both vddd runs at fast (sequencer as kit cells, 16 and 25 flops) | 162 | 189 |
