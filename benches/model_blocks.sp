@@ -95,6 +95,10 @@ print i(vib1) i(vib2) @rmm[resistance] @rca[resistance] v(vcm)
 print @m.xmrs.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xmrs.msky130_fd_pr__nfet_01v8_lvt[vth]
 print @m.xo1.xmt.msky130_fd_pr__pfet_01v8[id] @m.xo2.xmt.msky130_fd_pr__pfet_01v8[id]
 
+* OTA1 input gate capacitance, each quarter device and its copies
+print @m.xo1.xmipa.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xo1.xmipb.msky130_fd_pr__pfet_01v8_lvt[cgg]
+print @m.xo1.xmipa.msky130_fd_pr__pfet_01v8_lvt[m] @m.xo1.xmipb.msky130_fd_pr__pfet_01v8_lvt[m]
+
 * units at 1 MHz
 ac lin 1 1meg 1meg
 print i(vu1) i(vu2)

@@ -552,7 +552,9 @@ def read_blocks(folder, log, temperature):
         frequency=frequency, gain1=gain1, gain2=gain2,
         noise1=noise1 / np.abs(gain1), noise2=noise2 / np.abs(gain2),
         test_load=3e-12,
-        gate=0.0,
+        gate=sum(blocksim.printed(log, f"@m.xo1.{name}.msky130_fd_pr__pfet_01v8_lvt[cgg]")
+                 * blocksim.printed(log, f"@m.xo1.{name}.msky130_fd_pr__pfet_01v8_lvt[m]")
+                 for name in ("xmipa", "xmipb")),
         reset_charge=cgg * max(vdd / 2 - vth, 0.0),
         slew1=abs(blocksim.printed(log, "@m.xo1.xmt.msky130_fd_pr__pfet_01v8[id]")),
         slew2=abs(blocksim.printed(log, "@m.xo2.xmt.msky130_fd_pr__pfet_01v8[id]")),

@@ -270,7 +270,8 @@ corner's temperature to the OTA noise from .noise, each shaped by its
 closed-loop bandwidth, and keeps the share of the held samples that
 lies from DC to 500 kHz (77.4 %). The OTA noise is integrated from
 10 Hz. The following table gives each term at the output, averaged
-over the 16 steps, before that share.
+over the 16 steps, before that share, from the model bench in the run
+of section 5.
 
 ==========================  =========  =========  =========
 Term (uV rms)               tt         slow       fast
@@ -310,15 +311,16 @@ The sine-step stage is drawn by one Magic script from the kit's device
 generators. The 480 Cu1 units of both halves form one common-centroid
 array with a ring of dummies, with input-side and output-side nets on
 separate tracks, and OTA1 has its input quarters and mirrors in common
-centroid. The stage covers 120,081 um^2 and carries 8,374 fF of
-extracted wiring capacitance. It is clean in the kit's DRC deck and in
-Magic, and its extracted netlist matches the schematic in 710 devices
-and 24 ports.
+centroid. In the run of section 5 the stage covers 120,081 um^2 and
+carries 8,374 fF of extracted wiring capacitance, it is clean in the
+kit's DRC deck and in Magic, and its extracted netlist matches the
+schematic in 710 devices and 24 ports.
 
 .. image:: layout.png
 
 The sequencer goes through the kit's stock OpenROAD flow on sky130hd
-into a die of 2,827 um^2 with 150 cells besides fill, 25 of them flops,
+into a die of 2,827 um^2 in the run of section 5, with 150 cells
+besides fill, 25 of them flops,
 at 55 % utilisation, routed with no violation. Its worst slack at the
 slow and fast corners with a 5 % derate is that of sequencer_slack in
 section 5, a hold path between the two flops of the gain synchroniser at the

@@ -537,7 +537,8 @@ the 12 min aimed at on a day when this machine runs slow.
 47. Noise of the recycling OTA
 ==============================
 
-The model bench, run at commit 6bf8e4b on 2026-12-23 by `signoff sim`,
+The model bench, run at commit 6bf8e4b on 2026-12-23 by `signoff sim`
+and again in the CI run of commit 26f7976 with the same figures,
 estimates the SNR from DC to 500 kHz at 62.7, 64.2 and 61.5 dB at tt,
 slow and fast, against 64 dB. The plan's noise budget took 189 uV at
 the output for OTA1 and 128 uV for OTA2, and the model finds 450 and
@@ -548,7 +549,9 @@ mirror multiplies its diode's noise current by four. The autozero of
 stage 1 doubles the OTA1 white noise, as the reset sample and the
 transfer sample are independent, and OTA2 adds its 1/f noise, which no
 correlated double sampling removes. Three changes were run through the
-model's block simulations at the fast corner, and none is kept:
+model's block simulations at the fast corner, on copies of the tree of
+commit 6bf8e4b on 2026-12-23 (ota and loop benches by `signoff sim`),
+and none is kept:
 
 * 3 pF on each OTA2 output in the amplitude stage gave 63.0 dB.
 * The same with the recycling mirrors at L = 2 um gave 64.0 dB (63.98),

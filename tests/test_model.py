@@ -81,6 +81,14 @@ def test_finite_gain_lowers_small_feedback_steps_most():
     assert 1 - ratio[3] == pytest.approx(83 / 39 / 1000, rel=0.02)
 
 
+def test_ota_input_capacitance_adds_to_the_gain_error():
+    blocks = ideal_blocks(gain=1000.0)
+    blocks.gate = 1e-12
+    stage = model.stage1(ideal_stage(), blocks, 2e-12, terms=("gain",))
+    ratio = stage.levels / analytic_levels()
+    assert 1 - ratio[3] == pytest.approx((83 * UNIT + 1e-12) / (39 * UNIT) / 1000, rel=0.02)
+
+
 def test_parasitic_across_feedback_moves_the_level():
     caps = ideal_stage()
     caps.fixed[("a3p", "b3p")] = 10e-15

@@ -329,7 +329,9 @@ The flow bench, seqflow, runs the stock OpenROAD flow on sky130hd
 with the configuration and constraints in flow/, and then OpenSTA on
 the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty corners, one at a time, with a 5 % derate on cells and
-nets. The flow synthesises the RTL itself and maps hold2 to a
+nets. The flow extracts the routed wiring with its one nominal RC rule
+set, so both corners read the same parasitics, and no minimum or
+maximum RC corner is timed. The flow synthesises the RTL itself and maps hold2 to a
 set-flop behind a clock inverter, where scripts/synth_seq.sh uses a
 falling-edge set-reset flop, so the routed netlist and the simulated
 one differ in that flop. Its figures count routing DRC, antenna, slew,
