@@ -165,7 +165,7 @@ not been simulated.
 =============================
 
 The figures below come from `signoff run` of both configurations in
-.ci/run on a clean clone of commit 26f7976 on 2026-12-23. Conditions
+.ci/run on a clean clone of commit f90bcd8 on 2026-12-23. Conditions
 are code 7, references of 0.6 V differential through 1 kOhm, vcm at
 vdda / 2 and 1 pF on each pin. The corners are tt (1.8 V, 27 C), slow
 (ss, 1.7 V, -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and
@@ -193,9 +193,9 @@ Phase margin, sine-step stage                      >= 60 deg               schem
 Phase margin, amplitude stage                      >= 60 deg               schematic         74.3              79.8    73.5
 Phase margin, common mode, worst                   >= 45 deg               schematic         81.6              81.4    82.7
 Bias start-up after pd release                     <= 5 us                 schematic         1.33              1.82    0.98
-Harmonics 2 to 7, worst of 32 draws (harmonics)    >= 50 dB (60 stretch)   model             64.65             64.68   64.63
-SNR, DC to 500 kHz, estimate (snr)                 >= 64 dB                model             62.72 miss        64.21   61.53 miss
-Model against extracted levels (model_agreement)   <= 0.1 % of FS          model, extracted  0.0165            0.0803  0.0218
+Harmonics 2 to 7, worst of 32 draws (harmonics)    >= 50 dB (60 stretch)   model             64.64             64.68   64.61
+SNR, DC to 500 kHz, estimate (snr)                 >= 64 dB                model             62.27 miss        63.83   60.97 miss
+Model against extracted levels (model_agreement)   <= 0.1 % of FS          model, extracted  0.0159            0.0819  0.0217
 Sequencer bench mismatches (sequencer_bench)       0                       RTL and gates     0
 Unknown outputs after reset (sequencer_reset)      0                       RTL and gates     0
 Routing violations (sequencer_routed)              0                       routed            0
@@ -237,8 +237,8 @@ period of the whole macro in transistors.
 ======================================  ===========  ===========  ===========
 Harmonics 2 to 7 below the fundamental  tt           slow         fast
 ======================================  ===========  ===========  ===========
-model, nominal levels                   64.96 dB     64.99 dB     64.94 dB
-model, worst of 32 draws                64.65 dB     64.68 dB     64.63 dB
+model, nominal levels                   64.95 dB     64.99 dB     64.93 dB
+model, worst of 32 draws                64.64 dB     64.68 dB     64.61 dB
 chip bench, transistor levels           65.00 dB     73.95 dB     64.88 dB
 ======================================  ===========  ===========  ===========
 
@@ -255,7 +255,7 @@ which lowers the 7th harmonic by a further 3 dB.
 .. image:: model_spectrum.png
 
 The model's stage-1 level errors follow the extracted stage's at every
-corner, as plotted below. The largest difference, 0.080 % of FS, is at
+corner, as plotted below. The largest difference, 0.082 % of FS, is at
 slow in step 8, the first step after the polarity reverses, which the
 model treats like any other step.
 
@@ -276,19 +276,19 @@ of section 5.
 ==========================  =========  =========  =========
 Term (uV rms)               tt         slow       fast
 ==========================  =========  =========  =========
-summing node reset          125        102        148
+summing node reset          129        105        154
 reference sampling          83         68         97
-OTA1 with its autozero      450        377        521
+OTA1 with its autozero      466        388        544
 CS sampling                 111        92         129
 CF2 reset                   84         69         98
-OTA2 while amplifying       376        318        434
+OTA2 while amplifying       397        335        464
 CH sampling                 84         69         98
-OTA2 while holding          321        273        352
-in band, all terms          619        521        710
-SNR at 1.2049 V peak        62.7 dB    64.2 dB    61.5 dB
+OTA2 while holding          354        296        400
+in band, all terms          652        545        757
+SNR at 1.2048 V peak        62.3 dB    63.8 dB    61.0 dB
 ==========================  =========  =========  =========
 
-The SNR misses 64 dB at tt and fast.
+The SNR misses 64 dB at every corner.
 
 The OTA terms dominate. Most of the OTA noise comes from the diodes
 of its recycling current mirrors, and the autozero of stage 1 doubles
@@ -325,7 +325,7 @@ at 55 % utilisation, routed with no violation. Its worst slack at the
 slow and fast corners with a 5 % derate is that of sequencer_slack in
 section 5, a hold path between the two flops of the gain synchroniser at the
 fast corner. The plot below is drawn by `make seq-layout-png` from the
-same flow at commit 26f7976.
+same RTL.
 
 .. image:: seq_layout.png
 
@@ -346,7 +346,7 @@ in the run of section 5.
 The following figures miss their limit and stay on the pending list,
 each with its failure note.
 
-* snr, the noise estimate of section 7, at tt and fast (failure note
+* snr, the noise estimate of section 7, at every corner (failure note
   47).
 * ota_gain_swing of the project at the crossing of the fast process at
   85 C with vdda 1.7 V, 39.6 dB against 60 dB, run outside CI

@@ -77,7 +77,7 @@ The findings of the first review are listed in the following table.
      - minor
      - Cu1 is 5 um x 5 um and Cu2 12 um x 12 um. The model carries
        every sampling and reset event and both OTAs' noise from .noise.
-     - model bench (snr) at every corner, a miss at tt and fast
+     - model bench (snr) at every corner, a miss at each
        (section 5)
    * - R8
      - 10 fF of array coupling across CF moves levels by 0.12 % of FS.
@@ -240,7 +240,7 @@ on a clean clone. The findings are listed in the following table.
 
 The cases closed by the model, the drive bench and the sequencer bench
 were run in the `signoff run` of .ci/run on a clean clone of commit
-26f7976 on 2026-12-23. Their figures are listed in the following table.
+f90bcd8 on 2026-12-23. Their figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -256,20 +256,20 @@ were run in the `signoff run` of .ci/run on a clean clone of commit
        temperature, OTA1 noise through its autozero, OTA2 noise while
        amplifying and holding, each from .noise with its closed-loop
        bandwidth, DC to 500 kHz through the hold
-     - 62.7, 64.2, 61.5 dB against 64 dB; missed at tt and fast
+     - 62.3, 63.8, 61.0 dB against 64 dB; missed at every corner
        (failure note 47)
    * - R8
      - model bench, model_agreement
      - each step's capacitances read from the extracted netlist, MIM
        units and 1,755 wiring capacitors, solved for charge on both
        summing nodes, against the extracted stage's 16 levels
-     - 0.0165, 0.0803, 0.0218 % of FS against 0.1 %
+     - 0.0159, 0.0819, 0.0217 % of FS against 0.1 %
    * - S2
      - model bench, harmonics
      - OTA2's DC transfer against output swing from a transistor run at
        each corner, applied to the amplify and hold phases, over 32
        fixed-seed draws of the MIM units
-     - 64.65, 64.68, 64.63 dB against 50 dB; the planted fault
+     - 64.64, 64.68, 64.61 dB against 50 dB; the planted fault
        ampstage_cf_two_units drives the peaks into the swing limit
        and is caught
    * - D2

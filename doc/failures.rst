@@ -537,27 +537,27 @@ the 12 min aimed at on a day when this machine runs slow.
 47. Noise of the recycling OTA
 ==============================
 
-The model bench, run at commit 6bf8e4b on 2026-12-23 by `signoff sim`
-and again in the CI run of commit 26f7976 with the same figures,
-estimates the SNR from DC to 500 kHz at 62.7, 64.2 and 61.5 dB at tt,
+The model bench, in the CI run of commit f90bcd8 on 2026-12-23,
+estimates the SNR from DC to 500 kHz at 62.3, 63.8 and 61.0 dB at tt,
 slow and fast, against 64 dB. The plan's noise budget took 189 uV at
-the output for OTA1 and 128 uV for OTA2, and the model finds 450 and
-376 uV at tt. In a .noise of the OTA at the fast corner, 5 MHz, the two
+the output for OTA1 and 128 uV for OTA2, and the model finds 466 and
+397 uV at tt. In a .noise of the OTA at the fast corner, 5 MHz, the two
 diodes of the recycling mirrors give 63 % of the output noise and the
 1:4 mirror outputs 18 %, while the input pair gives 16 %, because the
 mirror multiplies its diode's noise current by four. The autozero of
 stage 1 doubles the OTA1 white noise, as the reset sample and the
 transfer sample are independent, and OTA2 adds its 1/f noise, which no
-correlated double sampling removes. Three changes were run through the
-model's block simulations at the fast corner, on copies of the tree of
-commit 6bf8e4b on 2026-12-23 (ota and loop benches by `signoff sim`),
-and none is kept:
+correlated double sampling removes. The input gate capacitance of each
+OTA, about 0.36 pF a side, raises the noise gain of both stages.
+Three changes were run through the model's block simulations at the
+fast corner, on copies of the tree of commit f90bcd8 on 2026-12-23
+(ota and loop benches by `signoff sim`), and none is kept:
 
-* 3 pF on each OTA2 output in the amplitude stage gave 63.0 dB.
-* The same with the recycling mirrors at L = 2 um gave 64.0 dB (63.98),
-  with ota_gain_swing at 60.1 dB and stability_amplitude at 61.1 deg on
-  the schematic at fast.
-* The same with the mirrors at L = 3 um gave 64.6 dB, with
+* 3 pF on each OTA2 output in the amplitude stage gave 62.5 dB.
+* The same with the recycling mirrors at L = 2 um gave 63.6 dB, with
+  ota_gain_swing at 60.1 dB and stability_amplitude at 61.1 deg on the
+  schematic at fast.
+* The same with the mirrors at L = 3 um gave 64.3 dB, with
   ota_gain_swing at 58.3 dB against its 60 dB at fast, because the
   longer mirror outputs leave saturation at the 0.15 V that the fold
   nodes sit at.

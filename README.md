@@ -89,7 +89,7 @@ clamped to vcm.
 ## 4. Results
 
 The figures below come from the `signoff run` of both configurations
-in .ci/run on a clean clone of commit 26f7976 on 2026-12-23, on one
+in .ci/run on a clean clone of commit f90bcd8 on 2026-12-23, on one
 machine with eight cores. The datasheet, doc/datasheet.rst, gives the
 same figures with the timing, noise and spectrum behind them. The
 sine-step stage is simulated from its extracted layout in every bench
@@ -119,9 +119,9 @@ limits are the specification's.
 | stability_amplitude (deg) | at least 60 | schematic | 74.3 | 79.8 | 73.5 |
 | stability_common_mode (deg) | at least 45 | schematic | 81.6 | 81.4 | 82.7 |
 | bias_startup, release and supply ramp (us) | at most 5 | schematic | 1.33, 0 | 1.82, 0 | 0.98, 0 |
-| harmonics, worst of 32 draws (dB) | at least 50 (60 stretch) | model | 64.65 | 64.68 | 64.63 |
-| snr, DC to 500 kHz, estimate (dB) | at least 64 | model | 62.72 (miss) | 64.21 | 61.53 (miss) |
-| model_agreement (% of FS) | at most 0.1 | model, extracted | 0.0165 | 0.0803 | 0.0218 |
+| harmonics, worst of 32 draws (dB) | at least 50 (60 stretch) | model | 64.64 | 64.68 | 64.61 |
+| snr, DC to 500 kHz, estimate (dB) | at least 64 | model | 62.27 (miss) | 63.83 (miss) | 60.97 (miss) |
+| model_agreement (% of FS) | at most 0.1 | model, extracted | 0.0159 | 0.0819 | 0.0217 |
 | sequencer_bench, sequencer_reset | 0, 0 | RTL and gates | 0, 0 | | |
 | sequencer_routed, sequencer_slack | 0, at least 0 ns | routed | 0, 0.106 ns | | |
 
@@ -158,7 +158,7 @@ as the following table shows.
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_no_startup | the start-up injector of BIAS drives an unconnected net | bias_startup, 10 to 19 us against 5 us |
-| ampstage_cf_two_units | CF of the amplitude stage takes the two-unit bundle | harmonics of the model, 17.3 to 19.8 dB against 50 dB |
+| ampstage_cf_two_units | CF of the amplitude stage takes the two-unit bundle | harmonics of the model, 17.5 to 19.9 dB against 50 dB |
 | layout_cf3_unit | one unit of the p half's 7-unit group drawn into the n half's 127-unit group | lvs of the drawn stage |
 | seq_pol_early | pol reversed one step early in the RTL | sequencer_bench, 2,340 mismatches |
 
@@ -272,7 +272,8 @@ The source tree is laid out as follows.
 
 Each bench is a plain ngspice deck in benches/, run by `signoff` at
 each corner with one thread. The times are the wall times of each run
-in the same CI run, with up to eight runs sharing eight cores.
+in the CI run of commit 26f7976, with up to eight runs sharing eight
+cores.
 
 | Bench | Contents | Rows | Time a run |
 |---|---|---|---|
@@ -339,18 +340,19 @@ capacitance and fanout violations, and the worst setup, hold and
 recovery slack over both corners.
 
 The whole CI (.ci/run on a clean clone, with `make test` and its
-`signoff run` of both configurations) took 26.6 min of wall time and
-109.7 CPU-min on eight cores on 2026-12-23, at commit 26f7976. The
-run before the model, the drive bench and the sequencer's bench and
-flow were added took 21.1 min and 92.2 CPU-min at commit 5203377 on
-the same machine earlier that day. The new parts are the model at
-three corners (3.9 to 4.5 min a run), the planted fault
-ampstage_cf_two_units, which reruns the model at three corners, the
-drive bench at three corners, the flow (1.1 min) and the sequencer
-bench, about 29 CPU-min by their run times, so the rest of the run took
-less than at commit 5203377. The time of one run varies by up to half
-over a day on this machine (failure note 46), and the two CI runs were
-not made side by side.
+`signoff run` of both configurations) took 39.0 min of wall time and
+163.5 CPU-min on eight cores on 2026-12-23, at commit f90bcd8, on the
+machine that ran the benches' time column above for commit 26f7976 at
+26.6 min and 109.7 CPU-min an hour earlier. The two trees differ in
+the model's OTA input capacitance alone, and every run of the later
+one took about half as long again (chip 14.5 to 16.2 min, sinestep 5.0
+to 6.0 min, model 6.4 to 7.7 min), so the machine ran slow, as failure
+note 46 records. In the run at commit 26f7976 the parts added with the
+model (the model at three corners, its planted fault
+ampstage_cf_two_units, which reruns it at three corners, the drive
+bench, the flow and the sequencer bench) came to about 29 CPU-min by
+their run times, against 92.2 CPU-min for the whole run at commit
+5203377 before them.
 
 The CPU of the benches was compared side by side on one machine on
 2026-12-23, between the netlists of commit 9d3d12b and those of commit
