@@ -129,8 +129,27 @@ Srn   adcn cmsrc rs 0 adcsw
 Cap   adcp 0 0.5p
 Can   adcn 0 0.5p
 
+* A second pair acquires the odd steps in the last 100 ns of p2, each
+* time from the opposite of the sample it takes, as an ADC may leave
+* it. It draws twice the charge of a capacitor reset to vcm.
+.param o1={1.75*h1} o3={1.75*h3} o5={1.75*h2} o7={1.75*h0}
+Vop   opp  cmsrc pwl(0 {-o1}
++  5.5u {-o1}  5.52u {-o3}   7.5u {-o3}   7.52u {-o5}   9.5u {-o5}   9.52u {-o7}
++ 11.5u {-o7} 11.52u {o1}   13.5u {o1}   13.52u {o3}   15.5u {o3}   15.52u {o5})
+Von   opn  cmsrc pwl(0 {o1}
++  5.5u {o1}   5.52u {o3}    7.5u {o3}    7.52u {o5}    9.5u {o5}    9.52u {o7}
++ 11.5u {o7}  11.52u {-o1}  13.5u {-o1}  13.52u {-o3}  15.5u {-o3}  15.52u {-o5})
+Vaqo  aqo  0     pulse(0 1 4.9u  2n 2n 98n  2u)
+Vrso  rso  0     pulse(0 1 4.52u 2n 2n 366n 2u)
+Sop   outp adcop aqo 0 adcsw
+Son   outn adcon aqo 0 adcsw
+Srop  adcop opp  rso 0 adcsw
+Sron  adcon opn  rso 0 adcsw
+Cop   adcop 0 0.5p
+Con   adcon 0 0.5p
+
 * ------------------------------------------------------------------
-* Acquired levels of the even steps
+* Acquired levels
 * ------------------------------------------------------------------
 * Step s is sampled from stage 1 in p2 of cycle s+2, driven in p2 of
 * cycle s+3 and read 10 ns after each window. The ideal is G/4 times
@@ -170,6 +189,22 @@ Can   adcn 0 0.5p
 .meas tran p2v14  find par('v(adcp)-v(adcn)') at=18.01u
 .meas tran p1v14  find par('v(adcp)-v(adcn)') at=18.51u
 
+* odd steps from the opposite sample
+.meas tran in1    find par('v(v1p)-v(v1n)')   at=3.98u
+.meas tran pov1   find par('v(adcop)-v(adcon)') at=5.01u
+.meas tran in3    find par('v(v1p)-v(v1n)')   at=5.98u
+.meas tran pov3   find par('v(adcop)-v(adcon)') at=7.01u
+.meas tran in5    find par('v(v1p)-v(v1n)')   at=7.98u
+.meas tran pov5   find par('v(adcop)-v(adcon)') at=9.01u
+.meas tran in7    find par('v(v1p)-v(v1n)')   at=9.98u
+.meas tran pov7   find par('v(adcop)-v(adcon)') at=11.01u
+.meas tran in9    find par('v(v1p)-v(v1n)')   at=11.98u
+.meas tran pov9   find par('v(adcop)-v(adcon)') at=13.01u
+.meas tran in11   find par('v(v1p)-v(v1n)')   at=13.98u
+.meas tran pov11  find par('v(adcop)-v(adcon)') at=15.01u
+.meas tran in13   find par('v(v1p)-v(v1n)')   at=15.98u
+.meas tran pov13  find par('v(adcop)-v(adcon)') at=17.01u
+
 * errors against G/4 = 1.75 times the input, %
 .meas tran e2_0   param='100*abs(p2v0/(1.75*in0)-1)'
 .meas tran e2_2   param='100*abs(p2v2/(1.75*in2)-1)'
@@ -188,6 +223,14 @@ Can   adcn 0 0.5p
 .meas tran e1_12  param='100*abs(p1v12/(1.75*in12)-1)'
 .meas tran e1_14  param='100*abs(p1v14/(1.75*in14)-1)'
 
+.meas tran eo_1   param='100*abs(pov1/(1.75*in1)-1)'
+.meas tran eo_3   param='100*abs(pov3/(1.75*in3)-1)'
+.meas tran eo_5   param='100*abs(pov5/(1.75*in5)-1)'
+.meas tran eo_7   param='100*abs(pov7/(1.75*in7)-1)'
+.meas tran eo_9   param='100*abs(pov9/(1.75*in9)-1)'
+.meas tran eo_11  param='100*abs(pov11/(1.75*in11)-1)'
+.meas tran eo_13  param='100*abs(pov13/(1.75*in13)-1)'
+
 * pin without the ADC against G/4, %
 .meas tran eu_0   param='100*abs(pin0/(1.75*in0)-1)'
 .meas tran eu_2   param='100*abs(pin2/(1.75*in2)-1)'
@@ -199,6 +242,7 @@ Can   adcn 0 0.5p
 .meas tran eu_14  param='100*abs(pin14/(1.75*in14)-1)'
 
 .meas tran acquire_error_pct param='max(max(max(e2_0,e2_2),max(e2_4,e2_6)),max(max(e2_8,e2_10),max(e2_12,e2_14)))'
+.meas tran acquire_opposite_error_pct param='max(max(max(eo_1,eo_3),max(eo_5,eo_7)),max(max(eo_9,eo_11),eo_13))'
 .meas tran acquire_p1_error_pct param='max(max(max(e1_0,e1_2),max(e1_4,e1_6)),max(max(e1_8,e1_10),max(e1_12,e1_14)))'
 
 * ------------------------------------------------------------------

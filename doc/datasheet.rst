@@ -103,7 +103,9 @@ The sequencer is clocked by p1. sel changes on the rising edge of p1,
 and pol on the falling edge of p1 half a cycle before its step. In
 each quarter period step 0 closes s1 to s4, step 1 s2 to s4, step 2
 s3 and s4 and step 3 s4 alone, and the order then runs back. The
-output of step k lags the stage-1 level by half a cycle.
+stage-1 level of step k is sampled by CS at the end of its p2 and
+reaches the pins in the p2 that follows, so the output lags the
+stage-1 level by one clock period.
 
 4.2 Wake-up
 -----------
@@ -308,10 +310,26 @@ until the first period.
 =========
 
 The sine-step stage is drawn by one Magic script from the kit's device
-generators. The 480 Cu1 units of both halves form one common-centroid
-array with a ring of dummies, with input-side and output-side nets on
-separate tracks, and OTA1 has its input quarters and mirrors in common
-centroid. In the run of section 5 the stage covers 120,081 um^2 and
+generators. The 480 Cu1 units of both halves form one array with a
+ring of dummies, with input-side and output-side nets on separate
+tracks, and OTA1 has its input quarters and mirrors in common centroid.
+Cin, 44 units a side, is point-symmetric about the array centre. The
+feedback groups have odd unit counts and are only near it, most of all
+the 7-unit group of s3. The following table gives the distance of each
+group's centroid from the array centre, computed from the unit
+placement of layout/daysine_sinestep.tcl (pitch 8.1 um by 7.0 um).
+
+=====================  =====  ================  ================
+Group                  Units  p half (um)       n half (um)
+=====================  =====  ================  ================
+Cin                    44     0                 0
+s1                     127    0.50              0.55
+s2                     23     2.68              1.65
+s3                     7      9.94              9.09
+s4                     39     0.97              1.58
+=====================  =====  ================  ================
+
+In the run of section 5 the stage covers 120,081 um^2 and
 carries 8,374 fF of extracted wiring capacitance, it is clean in the
 kit's DRC deck and in Magic, and its extracted netlist matches the
 schematic in 710 devices and 24 ports.
