@@ -48,12 +48,18 @@ XSS   refp refn vcm v1p v1n s1 s2 s3 s4 pola h1a ib1
 XAS   v1p v1n vcm outp outn g1a g2a g4a h2a rdyab ib2
 +     p1 p1b p1a p1ab p2 p2b p2a p2ab pda pdab vdda vss daysine_ampstage
 
-* vcm decoupling, 16 Cu2 (4.75 pF): the switch gates kick vcm by
-* about 20 mV for 0.1 ns at each phase edge with the wire alone
+* vcm decoupling, 32 Cu2 (9.5 pF). The first transfer after wake
+* draws about 100 fC from vcm, because the stage-1 common mode is
+* still 30 mV off. With 16 Cu2 vcm dipped 8.7 mV at slow, faster than
+* the clamped pins could follow.
 XCD1  vcm  vss daysine_cu2_4
 XCD2  vcm  vss daysine_cu2_4
 XCD3  vcm  vss daysine_cu2_4
 XCD4  vcm  vss daysine_cu2_4
+XCD5  vcm  vss daysine_cu2_4
+XCD6  vcm  vss daysine_cu2_4
+XCD7  vcm  vss daysine_cu2_4
+XCD8  vcm  vss daysine_cu2_4
 
 * wire estimates between blocks
 Cwv1p v1p  vss 40f
