@@ -565,3 +565,28 @@ fast corner, on copies of the tree of commit f90bcd8 on 2026-12-23
 The mirror length trades noise against swing in this OTA, and a cure
 needs an OTA with less noise from its current mirrors, drawn again. The
 row stays on the pending list with its best figure.
+
+48. Common-mode dip of vcm at the first transfer
+================================================
+
+The chip bench at the slow corner, run on 2026-12-23 from commit
+3a12521 with the nodes of both stages and the vcm current of each
+stage saved, gave a rest error of 8.14 mV against 10 mV, 2.3 ns after
+p2 rises in step 0. Both pins stood at vcm while the vcm node dipped
+8.7 mV for about 2 ns. The sine-step stage drew 100 fC from vcm in its
+first transfer, while the amplitude stage drew 13 fC. When hold1 falls,
+the stage-1 output common mode is still 30 mV above vcm, and the first
+transfer moves the summing nodes with it, so the Cin bottom plates
+take a common-mode charge from vcm. The clamp of each pin (2 um lvt)
+and the 1 pF load follow vcm with a time constant of a few ns, so the
+dip appears almost whole as a rest error. Three changes were run at
+slow on the same tree:
+
+* The clamp four times wider gave 6.90 mV.
+* The vcm decoupling doubled to 32 Cu2 (9.5 pF) gave 5.37 mV, with the
+  dip at 5.8 mV.
+* Both together gave 4.60 mV, the worst at the same edge, and 3.61 mV
+  at the rising p1 that follows.
+
+Both changes are kept. The common-mode offset of stage 1 after wake
+belongs to OTA1's common-mode loop, which changes with the drawn stage.
