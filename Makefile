@@ -22,8 +22,14 @@ deps:
 # ------------------------------------------------------------------
 # Sequencer netlist from RTL
 # ------------------------------------------------------------------
+SEQ_LOGIC := build/seq/daysine_seq.vvp
+
 seq:
 	bash scripts/synth_seq.sh
+
+# the logic view that the chip bench runs, made by the synthesis script
+$(SEQ_LOGIC): seq
+	test -s $@
 
 # the committed netlist must be the one that the RTL gives
 seqcheck: seq
@@ -66,7 +72,8 @@ layout-png: layout
 # ------------------------------------------------------------------
 # Main job: the whole macro at the typical corner, with its plot
 # ------------------------------------------------------------------
-chip: deps seq
+# every file that the chip bench reads and the source tree lacks
+chip: deps $(SEQ_LOGIC) layout
 	mkdir -p build
 	signoff sim $(CONFIG) chip --corner tt > build/chip_tt.txt
 	cat build/chip_tt.txt
@@ -91,7 +98,7 @@ signoff:
 # Runs outside CI, with their results written to doc/
 # ------------------------------------------------------------------
 # block benches at the crossings of the supply, temperature and process ranges
-crossings: deps
+crossings: deps layout
 	$(PYTHON) scripts/crossings.py crossings
 
 # datasheet plots from the model runs of the last signoff run of daysine.toml
@@ -99,7 +106,7 @@ sheet:
 	$(PYTHON) -m daysine.sheet build/signoff/daysine/spec/model doc
 
 # chip bench with pd released at three phases of clk
-release: deps seq
+release: deps $(SEQ_LOGIC) layout
 	$(PYTHON) scripts/crossings.py release
 
 clean:

@@ -14,12 +14,11 @@ export PLATFORM           = sky130hd
 
 export VERILOG_FILES      = $(DAYSINE_ROOT)/rtl/daysine_seq.sv
 export SDC_FILE           = $(DAYSINE_ROOT)/flow/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
 
-# ABC maps for area against the whole period, given here in ps. The
-# flow's own reading of the SDC finds the period's variable, not its value.
-export ABC_AREA               = 1
-export ABC_CLOCK_PERIOD_IN_PS = 1000000
+# The flow places the netlist of scripts/synth_seq.sh, the one that the
+# chip and powerdown benches simulate, and skips its own synthesis.
+# scripts/seqflow.sh names the netlist in SEQ_NETLIST.
+export SYNTH_NETLIST_FILES = $(SEQ_NETLIST)
 
 # ------------------------------------------------------------------
 # Corners

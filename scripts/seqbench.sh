@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==================================================================
-# seqbench.sh  Sequencer bench on the RTL and the gates
+# seqbench.sh  Sequencer bench on the RTL and the routed gates
 # ==================================================================
 set -euo pipefail
 
@@ -14,7 +14,7 @@ fail() {
     exit 1
 }
 
-for tool in yosys iverilog vvp; do
+for tool in yosys iverilog vvp openroad; do
     command -v "$tool" > /dev/null || fail "$tool is not on the PATH"
 done
 : "${PDK_ROOT:?PDK_ROOT is not set}"
@@ -38,8 +38,12 @@ work=$(cd "$work" && pwd)
 # Builds
 # ------------------------------------------------------------------
 
-SEQ_BUILD=$work/seq bash scripts/synth_seq.sh --netlist > "$work/synth.out" 2>&1 \
-    || { cat "$work/synth.out" >&2; fail "synthesis failed"; }
+# The gate run simulates the routed netlist, which the flow script
+# makes from the netlist of scripts/synth_seq.sh in a folder of this run.
+bash scripts/seqflow.sh --netlist "$work/flow" > "$work/flow.out" 2>&1 \
+    || { tail -n 30 "$work/flow.out" >&2; fail "the flow failed, see $work/flow.out"; }
+routed=$work/flow/routed.v
+test -s "$routed" || fail "the flow wrote no routed netlist"
 
 iverilog -g2012 -s seq_tb -o "$work/rtl.vvp" \
     benches/seq_tb.sv benches/seq_ref.sv rtl/daysine_seq.sv \
@@ -47,7 +51,7 @@ iverilog -g2012 -s seq_tb -o "$work/rtl.vvp" \
     || { cat "$work/rtl.build.log" >&2; fail "the RTL bench does not compile"; }
 
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s seq_tb -o "$work/gates.vvp" \
-    benches/seq_tb.sv benches/seq_ref.sv "$work/seq/daysine_seq.v" \
+    benches/seq_tb.sv benches/seq_ref.sv "$routed" \
     "$verilog/primitives.v" "$verilog/sky130_fd_sc_hd.v" \
     > "$work/gates.build.log" 2>&1 \
     || { cat "$work/gates.build.log" >&2; fail "the gate bench does not compile"; }

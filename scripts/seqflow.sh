@@ -1,10 +1,17 @@
 #!/usr/bin/env bash
 # ==================================================================
-# seqflow.sh  Sequencer through the stock flow, then routed STA
+# seqflow.sh  Sequencer through the stock flow, STA and proof
 # ==================================================================
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+
+# --netlist stops once the routed netlist is written
+netlist_only=false
+if [ "${1:-}" = "--netlist" ]; then
+    netlist_only=true
+    shift
+fi
 work=${1:-${SIGNOFF_DIR:-}}
 
 fail() {
@@ -22,8 +29,18 @@ done
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
 orfs=$work/orfs
-rm -rf "$orfs" "$work"/sta_*.log "$work"/sta_*.rpt "$work"/antenna.*
+rm -rf "$orfs" "$work/seq" "$work/routed.v" "$work"/equivalence* "$work"/sta_*.log "$work"/sta_*.rpt \
+    "$work"/antenna.*
 mkdir -p "$orfs"
+
+# ------------------------------------------------------------------
+# Synthesis
+# ------------------------------------------------------------------
+
+cd "$root"
+SEQ_BUILD=$work/seq bash scripts/synth_seq.sh --netlist > "$work/synth.out" 2>&1 \
+    || { cat "$work/synth.out" >&2; fail "synthesis failed"; }
+netlist=$work/seq/daysine_seq.v
 
 # ------------------------------------------------------------------
 # Stock flow
@@ -32,6 +49,7 @@ mkdir -p "$orfs"
 # Every output of the flow stays under the work folder. make runs one
 # step at a time, and OpenROAD two threads.
 export DAYSINE_ROOT=$root
+export SEQ_NETLIST=$netlist
 export NUM_CORES=2
 flow=(make -f "$FLOW_HOME/Makefile" -j 1 --no-print-directory
       DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" FLOW_VARIANT=seqflow)
@@ -56,6 +74,20 @@ for file in "$results/6_final.odb" "$results/6_final.spef" "$reports/5_route_drc
     test -r "$file" || fail "missing $file"
 done
 test "$(wc -w <<< "$slow_lib $fast_lib")" -eq 2 || fail "expected one Liberty file for each corner"
+test -r "$results/6_final.v" || fail "missing $results/6_final.v"
+cmp -s "$netlist" "$results/1_2_yosys.v" || fail "the flow did not place $netlist"
+
+# ------------------------------------------------------------------
+# Routed netlist
+# ------------------------------------------------------------------
+
+# The flow writes it without its fill, tap and decap cells.
+routed=$work/routed.v
+cp "$results/6_final.v" "$routed"
+
+if $netlist_only; then
+    exit 0
+fi
 
 # ------------------------------------------------------------------
 # Routing and antenna violations
@@ -131,6 +163,24 @@ for corner in slow fast; do
 done
 
 # ------------------------------------------------------------------
+# Equivalence with the RTL
+# ------------------------------------------------------------------
+
+# Both the netlist that the chip and powerdown benches simulate and the
+# routed one. A netlist that fails or misses its proof counts as unproven.
+unproven=0
+for view in synth routed; do
+    case $view in
+        synth)  gates=$netlist ;;
+        routed) gates=$routed ;;
+    esac
+    log=$work/equivalence_$view.log
+    bash "$root/scripts/seq_equiv.sh" "$gates" "$work/equivalence/$view" > "$log" 2>&1 ||
+        unproven=$((unproven + 1))
+    sed "s/^/$view: /" "$log"
+done
+
+# ------------------------------------------------------------------
 # Table and figures
 # ------------------------------------------------------------------
 
@@ -163,3 +213,4 @@ echo "Routing DRC $drc, antenna nets $antenna, slew, capacitance and fanout $ele
 
 echo "violations = $((drc + antenna + electrical))"
 echo "worst_slack_ns = $worst"
+echo "unproven = $unproven"
