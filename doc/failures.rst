@@ -590,3 +590,27 @@ slow on the same tree:
 
 Both changes are kept. The common-mode offset of stage 1 after wake
 belongs to OTA1's common-mode loop, which changes with the drawn stage.
+
+49. Equivalence proof blind to a clock edge
+===========================================
+
+In a scratch eqy run on 2026-12-23, the routed sequencer netlist with
+the count[0] flop changed from dfrtp_1 to dfrtn_1 was reported
+equivalent to the RTL. eqy matches registers by name and proves the
+logic between them with every register on one clock, so the edge of a
+flop is outside its proof. Reading both designs through clk2fflogic
+caught the change, but then failed the unchanged netlist too: the
+partition of ready is not inductive there, because its D input comes
+from the inverted output of the dfbbn flop of hold2, whose internal
+state has no matching name. daysine/edges.py now compares the clock
+edge of every register with the RTL's, and scripts/seq_equiv.sh fails
+on any difference. tests/test_seq_equiv.py plants the changed edge.
+
+50. Bits of select matched one place off
+========================================
+
+The first eqy run on 2026-12-23 failed partitions sel.0 to sel.2 of
+the unchanged routed netlist. The RTL declares select[3:1], OpenROAD
+writes wire [3:0] select, and eqy matched the bits by position. With
+splitnets on, each bit is named by its index, and all 15 partitions
+are proven.
