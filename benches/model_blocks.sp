@@ -32,12 +32,11 @@ vlow   low    0  0
 vhigh  high   0  {vdd}
 
 * ------------------------------------------------------------------
-* OTA1 and OTA2 in the 1 GOhm gain network of the OTA bench
+* OTA1 in the 1 GOhm gain network of the OTA bench
 * ------------------------------------------------------------------
 * vid places the outputs at -vid differential. The network resistors
-* are noiseless, and .noise runs with the inputs held at vcm by the
-* c?g capacitors, so that it sees the OTA alone in open loop. 3 pF a
-* side is the test load that the transconductance is read with.
+* are noiseless. 3 pF a side is the test load that the
+* transconductance is read with.
 vid1   id1    0  dc 0 ac 1
 e1p    g1p    vcm  id1 0  0.5
 e1n    g1n    vcm  id1 0  -0.5
@@ -51,6 +50,15 @@ c1gn   i1n    vcm  1f
 c1lp   o1p    0  3p
 c1ln   o1n    0  3p
 
+* The switched-capacitor CMFB has no DC operating point of its own, so
+* a noiseless stand-in holds the control node at the replica plus the
+* output common-mode error, as in the OTA bench.
+b1cm   s1cm   0  v = v(xo1.vrep) + (v(o1p) + v(o1n))/2 - v(vcm)
+r1cm   s1cm   xo1.vctl  1g noisy=0
+
+* ------------------------------------------------------------------
+* OTA2 internals: the same network, CMFB stand-in
+* ------------------------------------------------------------------
 vid2   id2    0  dc 0 ac 1
 e2p    g2p    vcm  id2 0  0.5
 e2n    g2n    vcm  id2 0  -0.5
@@ -63,12 +71,6 @@ c2gp   i2p    vcm  1f
 c2gn   i2n    vcm  1f
 c2lp   o2p    0  3p
 c2ln   o2n    0  3p
-
-* The switched-capacitor CMFB has no DC operating point of its own, so
-* a noiseless stand-in holds each control node at the replica plus the
-* output common-mode error, as in the OTA bench.
-b1cm   s1cm   0  v = v(xo1.vrep) + (v(o1p) + v(o1n))/2 - v(vcm)
-r1cm   s1cm   xo1.vctl  1g noisy=0
 b2cm   s2cm   0  v = v(xo2.vrep) + (v(o2p) + v(o2n))/2 - v(vcm)
 r2cm   s2cm   xo2.vctl  1g noisy=0
 
@@ -93,11 +95,16 @@ set num_threads=1
 op
 print i(vib1) i(vib2) @rmm[resistance] @rca[resistance] v(vcm)
 print @m.xmrs.msky130_fd_pr__nfet_01v8_lvt[cgg] @m.xmrs.msky130_fd_pr__nfet_01v8_lvt[vth]
-print @m.xo1.xmt.msky130_fd_pr__pfet_01v8[id] @m.xo2.xmt.msky130_fd_pr__pfet_01v8[id]
+print @m.xo1.xmt.msky130_fd_pr__pfet_01v8[id]
 
 * OTA1 input gate capacitance, each quarter device and its copies
 print @m.xo1.xmipa.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xo1.xmipb.msky130_fd_pr__pfet_01v8_lvt[cgg]
 print @m.xo1.xmipa.msky130_fd_pr__pfet_01v8_lvt[m] @m.xo1.xmipb.msky130_fd_pr__pfet_01v8_lvt[m]
+
+* OTA2 internals: tail current, input gate capacitance
+print @m.xo2.xmt.msky130_fd_pr__pfet_01v8[id]
+print @m.xo2.xmipa.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xo2.xmipb.msky130_fd_pr__pfet_01v8_lvt[cgg]
+print @m.xo2.xmipa.msky130_fd_pr__pfet_01v8_lvt[m] @m.xo2.xmipb.msky130_fd_pr__pfet_01v8_lvt[m]
 
 * units at 1 MHz
 ac lin 1 1meg 1meg
@@ -111,20 +118,7 @@ wrdata ota2_dc.txt v(o2p)-v(o2n) v(i2p)-v(i2n)
 
 * open-loop response at vcm
 ac dec 10 10 1g
-wrdata ota_ac.txt (v(o1p)-v(o1n))/(v(i1p)-v(i1n)) (v(o2p)-v(o2n))/(v(i2p)-v(i2n))
-
-* output noise of each, with its inputs held at vcm for AC by 1 F;
-* the spectrum is the plot before the integrated one
-alter c1gp = 1
-alter c1gn = 1
-alter c2gp = 1
-alter c2gn = 1
-noise v(o1p,o1n) vid1 dec 10 10 1g
-setplot previous
-wrdata ota1_noise.txt onoise_spectrum
-noise v(o2p,o2n) vid2 dec 10 10 1g
-setplot previous
-wrdata ota2_noise.txt onoise_spectrum
+wrdata ota_ac.txt (v(o1p)-v(o1n))/(v(i1p)-v(i1n))
 quit
 .endc
 .end

@@ -173,3 +173,32 @@ def table(path, columns, complex_values=False):
     if complex_values:
         return x, [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(columns)]
     return x, [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def raw(path):
+    """Vectors of a real binary ngspice raw file, by name."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: no variable or point count in its header") from None
+    if fields.get("Flags", "").strip() != "real":
+        raise SimulationError(f"{path}: only real raw files are read")
+    names = [line.split()[1] for line in header[header.index("Variables:") + 1:] if line.strip()]
+    body = data[marker + len("Binary:\n"):]
+    if len(names) != count or len(body) != 8 * count * points or points < 2:
+        raise SimulationError(f"{path}: {len(names)} names and {len(body)} bytes, "
+                              f"{count} variables of {points} points expected")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"{path} holds values that are not finite")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}

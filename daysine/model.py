@@ -30,11 +30,25 @@ TRANSFER = 480e-9          # p2 up to the level strobe
 SPACING = 500e-9           # p1 reset sample to p2 transfer sample
 PIN_LOAD = 1e-12           # each output pin
 NOISE_FROM = 10.0          # lowest noise frequency, Hz
+FINE = 200001              # points of the grid that delayed noise is integrated on
 BAND = 500e3               # SNR band, Hz
 CLOCK = 1e6
 
 # fixed mismatch draws of the harmonic row
 SEEDS = tuple(range(1, 33))
+
+# instances of the closed-loop noise run, and its selects of steps 0 to 3
+STAGE1_INSTANCE = "xs"
+STAGE2_INSTANCE = "xa"
+LOOP_SELECTS = 4
+
+# ------------------------------------------------------------------
+# OTA2 internals
+# ------------------------------------------------------------------
+# Devices of the OTA2 instance of the block run that the model reads.
+# The deck's OTA2 sections name the same OTA.
+OTA2_TAIL = "@m.xo2.xmt.msky130_fd_pr__pfet_01v8[id]"
+OTA2_INPUTS = ("@m.xo2.xmipa.msky130_fd_pr__pfet_01v8_lvt", "@m.xo2.xmipb.msky130_fd_pr__pfet_01v8_lvt")
 
 
 class ModelError(RuntimeError):
@@ -161,11 +175,9 @@ class Blocks:
     transfer2: tuple
     frequency: np.ndarray
     gain1: np.ndarray           # open-loop, complex
-    gain2: np.ndarray
-    noise1: np.ndarray          # input-referred, V/sqrt(Hz), differential
-    noise2: np.ndarray
     test_load: float            # each output in the OTA runs
-    gate: float                 # OTA input capacitance each side
+    gate: float                 # OTA1 input capacitance each side
+    gate2: float                # OTA2 input capacitance each side
     reset_charge: float         # channel charge of the OTA1 reset switch
     slew1: float                # tail current of OTA1
     slew2: float
@@ -356,7 +368,7 @@ def stage2_caps(caps, blocks, rng=None, code=CODE):
         raise ModelError("the amplitude stage netlist lacks CS, CF or CH")
     wire = sum(value for (a, b), value in caps.fixed.items() if "yp" in (a, b))
     output = sum(value for (a, b), value in caps.fixed.items() if "zp" in (a, b))
-    return Stage2(found["cs"], found["cf"], found["ch"], wire + blocks.gate, output)
+    return Stage2(found["cs"], found["cf"], found["ch"], wire + blocks.gate2, output)
 
 
 def settle_on_transfer(balance, transfer):
@@ -405,74 +417,115 @@ def ktc(temperature, capacitance):
     return BOLTZMANN * temperature / capacitance
 
 
-def band_power(frequency, density, low, high, shape=None):
-    """Integral of a noise density squared times an optional shaping, from low to high."""
-    keep = (frequency >= low) & (frequency <= high)
-    if np.count_nonzero(keep) < 2:
-        raise ModelError("noise spectrum does not cover the band")
-    power = density[keep] ** 2 * (1.0 if shape is None else shape(frequency[keep]))
-    return float(integrate.trapezoid(power, frequency[keep]))
-
-
-def pole(bandwidth):
-    return lambda f: 1.0 / (1.0 + 1j * f / bandwidth)
-
-
 def hold_fraction():
     """Share of a held white sample sequence that lies from DC to half the clock."""
     value, _ = integrate.quad(lambda x: np.sinc(x) ** 2, 0.0, 0.5)
     return 2.0 * value
 
 
+def resample(frequency, spectrum, grid):
+    """A smooth complex spectrum on a finer grid, magnitude log-log and phase unwrapped."""
+    magnitude = np.abs(spectrum)
+    if np.any(magnitude <= 0) or not np.all(np.isfinite(spectrum)):
+        raise ModelError("a noise spectrum has zero or non-finite points")
+    where = np.log(grid)
+    known = np.log(frequency)
+    return (np.exp(np.interp(where, known, np.log(magnitude)))
+            * np.exp(1j * np.interp(where, known, np.unwrap(np.angle(spectrum)))))
+
+
+def sampled_power(frequency, spectra, delays=None, low=NOISE_FROM):
+    """Variance of a sample that adds noise spectra of one source, each taken a delay earlier.
+
+    Each spectrum is complex, V/sqrt(Hz) with the phase of its transfer,
+    so that the terms add in amplitude with their correlation.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.size < 2 or frequency[0] > low * (1 + 1e-9) or np.any(np.diff(frequency) <= 0):
+        raise ModelError("noise spectrum does not cover the band")
+    delays = [0.0] * len(spectra) if delays is None else delays
+    grid = np.logspace(math.log10(low), math.log10(frequency[-1]), FINE)
+    summed = sum(resample(frequency, spectrum, grid) * np.exp(-2j * math.pi * grid * delay)
+                 for spectrum, delay in zip(spectra, delays))
+    return float(integrate.trapezoid(np.abs(summed) ** 2, grid))
+
+
+def equivalent(density, transfer, weight=None):
+    """Noise at a sampled node as a complex spectrum, from its .noise density and the phase of its .ac transfer.
+
+    The OTA's noise is taken as one source whose transfer to the node is
+    the test current's. weight is the transfer of what is sampled, when
+    that is not the node itself.
+    """
+    magnitude = np.abs(transfer)
+    if np.any(magnitude <= 0):
+        raise ModelError("the test current does not reach the noise output")
+    return density * (transfer if weight is None else weight) / magnitude
+
+
+@dataclass
+class LoopNoise:
+    """OTA noise from the closed-loop runs of each connection, complex, V/sqrt(Hz)."""
+    frequency: np.ndarray
+    reset: list                 # OTA1 at the summing node in p1, selects of steps 0 to 3
+    transfer: list              # OTA1 at the stage-1 output in p2
+    amplify: np.ndarray         # OTA2 at its output in p1
+    amplify_input: np.ndarray   # the same source at the OTA2 input, same scale
+    hold: np.ndarray            # OTA2 at the pins in p2
+
+
 @dataclass
 class Noise:
-    terms: dict                 # name -> output variance averaged over the steps, V^2
-    total: float                # in band, V^2
+    terms: dict                 # name -> output variance of a sample, averaged over the steps, V^2
+    parts: dict                 # each OTA connection alone, V^2
+    variance: float             # every term in full, V^2
+
+    @property
+    def in_band(self):
+        """What a held waveform keeps from DC to half the clock."""
+        return hold_fraction() * self.variance
 
 
-def noise_estimate(stage, s2, blocks, output_gain, sampling_load):
-    """Output noise of the macro from every sampling event and both OTAs, differential."""
+def noise_estimate(stage, s2, blocks, loop, output_gain):
+    """Output noise of each level sample from every sampling event and both OTAs, differential."""
     temperature = blocks.temperature
-    f = blocks.frequency
-    top = f[-1]
-    gm1 = transconductance(blocks, blocks.gain1)
-    gm2 = transconductance(blocks, blocks.gain2)
-    terms = {name: [] for name in ("summing node reset", "reference sampling", "OTA1 with CDS",
-                                   "CS sampling", "CF2 reset", "OTA2 amplify", "CH sampling",
-                                   "OTA2 hold")}
-    beta2 = s2.feedback / (s2.sampling + s2.feedback + s2.summing)
-    load2 = s2.hold + s2.output + s2.feedback * (1 - beta2)
-    beta_hold = s2.hold / (s2.hold + s2.summing)
-    load_hold = PIN_LOAD + s2.output
-    ota2_amplify = band_power(f, blocks.noise2, NOISE_FROM, top, lambda x: np.abs(pole(beta2 * gm2 / (2 * math.pi * load2))(x)) ** 2) / beta2 ** 2
-    ota2_hold = band_power(f, blocks.noise2, NOISE_FROM, top, lambda x: np.abs(pole(beta_hold * gm2 / (2 * math.pi * load_hold))(x)) ** 2) / beta_hold ** 2
+    f = loop.frequency
+    names = ("summing node reset", "reference sampling", "OTA1 with CDS", "CS sampling",
+             "CF2 reset", "CH sampling", "OTA2 amplify and hold")
+    terms = {name: [] for name in names}
+    parts = {name: [] for name in ("OTA1 reset", "OTA1 transfer", "OTA2 amplify", "OTA2 hold")}
+
+    # CH keeps the output less the OTA2 input times its share of the island
+    kept = loop.amplify - (s2.summing / s2.hold) * loop.amplify_input
+    ota2 = sampled_power(f, [loop.hold, kept], [0.0, SPACING])
+    parts["OTA2 amplify"] = [sampled_power(f, [kept])]
+    parts["OTA2 hold"] = [sampled_power(f, [loop.hold])]
+
     gain2 = s2.sampling / s2.feedback
     for step in range(STEPS):
         c_total = stage.summing[step]
         c_feedback = stage.feedback_cap[step]
-        beta = stage.feedback[step]
-        # in p1 the OTA1 output drives the summing node, and CS is away on vcm
-        reset = pole(gm1 / (2 * math.pi * (c_total + stage.load[step] - sampling_load)))
-        transfer = pole(beta * gm1 / (2 * math.pi * stage.load[step]))
-
-        def cds(x, reset=reset, transfer=transfer):
-            # reset sample and transfer sample of the same OTA noise, SPACING apart
-            return np.abs(transfer(x) - reset(x) * np.exp(-2j * math.pi * x * SPACING)) ** 2
+        select = SELECT.index(SELECT[step % 8])
+        # the reset sample leaves its charge on the summing node
+        stored = -(c_total / c_feedback) * loop.reset[select]
+        ota1 = sampled_power(f, [loop.transfer[select], stored], [0.0, SPACING])
+        parts["OTA1 reset"].append(sampled_power(f, [stored]) * output_gain ** 2)
+        parts["OTA1 transfer"].append(sampled_power(f, [loop.transfer[select]]) * output_gain ** 2)
 
         stage1 = {
             "summing node reset": 2 * temperature * BOLTZMANN * c_total / c_feedback ** 2,
             "reference sampling": 2 * temperature * BOLTZMANN * stage.input_cap[step] / c_feedback ** 2,
-            "OTA1 with CDS": band_power(f, blocks.noise1, NOISE_FROM, top, cds) / beta ** 2,
+            "OTA1 with CDS": ota1,
         }
         for name, value in stage1.items():
             terms[name].append(value * output_gain ** 2)
         terms["CS sampling"].append(2 * ktc(temperature, s2.sampling) * gain2 ** 2)
         terms["CF2 reset"].append(2 * ktc(temperature, s2.feedback))
-        terms["OTA2 amplify"].append(ota2_amplify)
         terms["CH sampling"].append(2 * ktc(temperature, s2.hold))
-        terms["OTA2 hold"].append(ota2_hold)
+        terms["OTA2 amplify and hold"].append(ota2)
     averaged = {name: float(np.mean(values)) for name, values in terms.items()}
-    return Noise(averaged, hold_fraction() * sum(averaged.values()))
+    alone = {name: float(np.mean(values)) for name, values in parts.items()}
+    return Noise(averaged, alone, sum(averaged.values()))
 
 
 # ------------------------------------------------------------------
@@ -517,9 +570,27 @@ def snr_db(output_levels, noise_power):
     return 10 * math.log10(signal / noise_power)
 
 
+def sampled_snr_db(output_levels, variance):
+    """Sine through the levels over the whole noise variance of each sample, dB.
+
+    An ADC that takes one sample a step at the clock rate sees every
+    variance in full from DC to half its rate, and no hold droop.
+    """
+    if variance <= 0:
+        raise ModelError("noise variance must be positive")
+    _, amplitude = level_errors(output_levels)
+    return 10 * math.log10(amplitude ** 2 / 2 / variance)
+
+
 # ------------------------------------------------------------------
 # Command bench
 # ------------------------------------------------------------------
+
+def input_capacitance(log, devices):
+    """Gate capacitance of the input devices on one side, each device and its copies."""
+    return sum(blocksim.printed(log, f"{device}[cgg]") * blocksim.printed(log, f"{device}[m]")
+               for device in devices)
+
 
 def read_blocks(folder, log, temperature):
     folder = Path(folder)
@@ -537,11 +608,7 @@ def read_blocks(folder, log, temperature):
         sigma[size] = coefficient / math.sqrt(capacitance / area_cap)
     out1, (o1, i1) = blocksim.table(folder / "ota1_dc.txt", 2)
     out2, (o2, i2) = blocksim.table(folder / "ota2_dc.txt", 2)
-    frequency, (gain1, gain2) = blocksim.table(folder / "ota_ac.txt", 2, complex_values=True)
-    f1, (noise1,) = blocksim.table(folder / "ota1_noise.txt", 1)
-    f2, (noise2,) = blocksim.table(folder / "ota2_noise.txt", 1)
-    if not (np.allclose(f1, frequency) and np.allclose(f2, frequency)):
-        raise ModelError("noise and AC frequencies differ")
+    frequency, (gain1,) = blocksim.table(folder / "ota_ac.txt", 1, complex_values=True)
     cgg = blocksim.printed(log, "@m.xmrs.msky130_fd_pr__nfet_01v8_lvt[cgg]")
     vth = blocksim.printed(log, "@m.xmrs.msky130_fd_pr__nfet_01v8_lvt[vth]")
     vdd = blocksim.printed(log, "v(vcm)") * 2
@@ -549,16 +616,85 @@ def read_blocks(folder, log, temperature):
         temperature=temperature + 273.15,
         unit=unit, sigma=sigma,
         transfer1=(o1, i1), transfer2=(o2, i2),
-        frequency=frequency, gain1=gain1, gain2=gain2,
-        noise1=noise1 / np.abs(gain1), noise2=noise2 / np.abs(gain2),
+        frequency=frequency, gain1=gain1,
         test_load=3e-12,
-        gate=sum(blocksim.printed(log, f"@m.xo1.{name}.msky130_fd_pr__pfet_01v8_lvt[cgg]")
-                 * blocksim.printed(log, f"@m.xo1.{name}.msky130_fd_pr__pfet_01v8_lvt[m]")
-                 for name in ("xmipa", "xmipb")),
+        gate=input_capacitance(log, ("@m.xo1.xmipa.msky130_fd_pr__pfet_01v8_lvt",
+                                     "@m.xo1.xmipb.msky130_fd_pr__pfet_01v8_lvt")),
+        gate2=input_capacitance(log, OTA2_INPUTS),
         reset_charge=cgg * max(vdd / 2 - vth, 0.0),
         slew1=abs(blocksim.printed(log, "@m.xo1.xmt.msky130_fd_pr__pfet_01v8[id]")),
-        slew2=abs(blocksim.printed(log, "@m.xo2.xmt.msky130_fd_pr__pfet_01v8[id]")),
+        slew2=abs(blocksim.printed(log, OTA2_TAIL)),
     )
+
+
+def ota_devices(cells, cell):
+    """Which device names of a cell, as ngspice writes them below its instance, are its OTA.
+
+    A schematic holds the OTA as an instance of its own. In a flat
+    extracted netlist the OTA is every transistor on one of its inner
+    nets, which carry its instance name, or on the bias input.
+    """
+    if cell not in cells:
+        raise ModelError(f"subcircuit {cell} is not in the netlist")
+    found = set()
+    for words in cells[cell]["cards"]:
+        nets = [word.lower() for word in words[1:] if "=" not in word]
+        if words[0][0].upper() != "X" or not nets:
+            continue
+        if nets[-1].startswith("daysine_ota"):
+            prefix = words[0].lower() + "."
+            return lambda path: path.startswith(prefix)
+        if "fet" in nets[-1] and any(net.startswith("xota_") or net == "ib" for net in nets[:-1]):
+            found.add(words[0].lower())
+    if not found:
+        raise ModelError(f"no OTA devices found in {cell}")
+    return found.__contains__
+
+
+def ota_density(spectra, instance, keep):
+    """Output noise density of the devices of one OTA, from a .noise plot with every device's share."""
+    power = None
+    for name, values in spectra.items():
+        # a device's total has its noise generators as name.id, name.1overf and so on
+        if not (name.startswith("onoise.") and name + ".id" in spectra):
+            continue
+        path = name.split(".")[2:-1]
+        if path[0] == instance and keep(".".join(path[1:])):
+            power = values ** 2 if power is None else power + values ** 2
+    if power is None:
+        raise ModelError(f"the noise run holds no OTA device of {instance}")
+    return np.sqrt(power)
+
+
+def read_loop(folder, stage_cells, amp_cells):
+    """OTA noise of each connection from the closed-loop .noise and .ac runs."""
+    folder = Path(folder)
+    stage_keep = ota_devices(stage_cells, "daysine_sinestep")
+    amp_keep = ota_devices(amp_cells, "daysine_ampstage")
+    frequency = None
+
+    def connection(name, instance, keep, columns=1):
+        nonlocal frequency
+        spectra = blocksim.raw(folder / f"{name}_noise.raw")
+        at, transfers = blocksim.table(folder / f"{name}_ac.txt", columns, complex_values=True)
+        if "frequency" not in spectra or spectra["frequency"].shape != at.shape \
+                or not np.allclose(spectra["frequency"], at):
+            raise ModelError(f"{name}: noise and AC frequencies differ")
+        if frequency is not None and not np.allclose(frequency, at):
+            raise ModelError(f"{name}: frequencies differ from the other runs")
+        frequency = at
+        return ota_density(spectra, instance, keep), transfers
+
+    reset, transfer = [], []
+    for select in range(LOOP_SELECTS):
+        density, (node,) = connection(f"reset{select}", STAGE1_INSTANCE, stage_keep)
+        reset.append(equivalent(density, node))
+        density, (node,) = connection(f"transfer{select}", STAGE1_INSTANCE, stage_keep)
+        transfer.append(equivalent(density, node))
+    density, (output, inner) = connection("amplify", STAGE2_INSTANCE, amp_keep, columns=2)
+    amplify, amplify_input = equivalent(density, output), equivalent(density, output, inner)
+    density, (pins,) = connection("hold", STAGE2_INSTANCE, amp_keep)
+    return LoopNoise(frequency, reset, transfer, amplify, amplify_input, equivalent(density, pins))
 
 
 def main(arguments=None):
@@ -588,8 +724,12 @@ def main(arguments=None):
         rejection, order, seed_index = worst_rejection(draws)
         nominal_rejection, nominal_order = harmonic_rejection(output)
 
-        noise = noise_estimate(model, s2, blocks, s2.sampling / s2.feedback, output_load)
-        ratio = snr_db(output, noise.total)
+        loop_folder, _ = blocksim.run(blocksim.ROOT / "benches" / "model_noise.sp", corner, "noise")
+        loop = read_loop(loop_folder, cells, amp_cells)
+        noise = noise_estimate(model, s2, blocks, loop, s2.sampling / s2.feedback)
+        sampled = sampled_snr_db(output, noise.variance)
+        held = snr_db(output, noise.in_band)
+        ratio = min(sampled, held)
 
         wave_folder, _ = blocksim.run(blocksim.ROOT / "benches" / "sinestep.sp", corner, "stage1",
                                       extra=blocksim.SCHEMATICS)
@@ -610,25 +750,35 @@ def main(arguments=None):
         "output_levels": output.tolist(),
         "worst_draw_levels": list(map(float, draws[seed_index])),
         "noise_terms_v2": noise.terms,
-        "noise_in_band_v2": noise.total,
+        "noise_connections_v2": noise.parts,
+        "noise_variance_v2": noise.variance,
+        "noise_in_band_v2": noise.in_band,
         "harmonic_rejection_db": rejection,
+        "snr_sampled_db": sampled,
+        "snr_held_db": held,
         "snr_db": ratio,
         "agreement_pct": difference,
     }
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"Model at {corner.name}, noise an estimate from .noise and kT/C")
+    print(f"Model at {corner.name}, noise an estimate from closed-loop .noise and kT/C")
     print("step  model %FS  extracted %FS")
     for k in range(STEPS):
         print(f"{k:4d}  {model_errors[k]:9.4f}  {simulated_errors[k]:13.4f}")
-    print("noise terms at the output, uV rms before the hold's band share:")
+    print("noise terms of a level sample at the output, uV rms:")
     for name, value in noise.terms.items():
-        print(f"  {name:20s} {1e6 * math.sqrt(value):7.1f}")
+        print(f"  {name:22s} {1e6 * math.sqrt(value):7.1f}")
+    print("each OTA connection alone, uV rms:")
+    for name, value in noise.parts.items():
+        print(f"  {name:22s} {1e6 * math.sqrt(value):7.1f}")
     print(f"harmonic_rejection_db = {rejection:.2f}")
     print(f"worst_harmonic = {order}")
     print(f"worst_seed = {SEEDS[seed_index]}")
     print(f"nominal_rejection_db = {nominal_rejection:.2f}")
+    print(f"snr_sampled_db = {sampled:.2f}")
+    print(f"snr_held_db = {held:.2f}")
     print(f"snr_db = {ratio:.2f}")
-    print(f"noise_uv = {1e6 * math.sqrt(noise.total):.1f}")
+    print(f"noise_uv = {1e6 * math.sqrt(noise.variance):.1f}")
+    print(f"noise_in_band_uv = {1e6 * math.sqrt(noise.in_band):.1f}")
     print(f"output_amplitude_v = {level_errors(output)[1]:.4f}")
     print(f"agreement_pct = {difference:.4f}")
     print(f"agreement_step = {step}")

@@ -15,7 +15,7 @@ COUNTS = {1: 127, 2: 23, 3: 7, 4: 39}
 STEP_UNITS = (196, 69, 46, 39)
 
 
-def ideal_blocks(gain=1e9, density=30e-9, temperature=300.0):
+def ideal_blocks(gain=1e9, temperature=300.0):
     output = np.linspace(-1.4, 1.4, 141)
     frequency = np.logspace(1, 9, 81)
     open_loop = 4000.0 / (1 + 1j * frequency / 4e3)
@@ -24,9 +24,8 @@ def ideal_blocks(gain=1e9, density=30e-9, temperature=300.0):
         unit={(5.0, 5.0): UNIT, (12.0, 12.0): 295e-15},
         sigma={(5.0, 5.0): 1e-3, (12.0, 12.0): 4e-4},
         transfer1=(output, -output / gain), transfer2=(output, -output / gain),
-        frequency=frequency, gain1=open_loop, gain2=open_loop,
-        noise1=np.full(frequency.size, density), noise2=np.full(frequency.size, density),
-        test_load=3e-12, gate=0.0, reset_charge=0.0, slew1=20e-6, slew2=20e-6)
+        frequency=frequency, gain1=open_loop,
+        test_load=3e-12, gate=0.0, gate2=0.0, reset_charge=0.0, slew1=20e-6, slew2=20e-6)
 
 
 def ideal_stage(counts=COUNTS, cin=44):
@@ -156,11 +155,44 @@ def test_ktc_of_one_picofarad():
     assert model.ktc(300.0, 2e-12) == pytest.approx(model.ktc(300.0, 1e-12) / 2)
 
 
+def one_pole(frequency, density, bandwidth):
+    return density / (1 + 1j * frequency / bandwidth)
+
+
 def test_white_noise_through_one_pole_is_its_noise_bandwidth():
-    frequency = np.logspace(0, 12, 2000)
-    density = np.full(frequency.size, 10e-9)
-    power = model.band_power(frequency, density, 1.0, 1e12, lambda f: np.abs(model.pole(1e6)(f)) ** 2)
+    frequency = np.logspace(1, 12, 221)
+    power = model.sampled_power(frequency, [one_pole(frequency, 10e-9, 1e6)])
     assert power == pytest.approx(100e-18 * math.pi / 2 * 1e6, rel=0.01)
+
+
+def test_one_source_sampled_twice_adds_in_amplitude():
+    # a pole far below 1/SPACING keeps the two samples nearly equal
+    frequency = np.logspace(1, 9, 161)
+    slow = one_pole(frequency, 10e-9, 1e3)
+    alone = model.sampled_power(frequency, [slow])
+    same = model.sampled_power(frequency, [slow, slow], [0.0, model.SPACING])
+    opposite = model.sampled_power(frequency, [slow, -slow], [0.0, model.SPACING])
+    assert same == pytest.approx(4 * alone, rel=0.02)
+    assert opposite < 0.02 * alone
+
+
+def test_delay_decorrelates_a_wide_source():
+    frequency = np.logspace(1, 11, 201)
+    wide = one_pole(frequency, 10e-9, 100e6)
+    alone = model.sampled_power(frequency, [wide])
+    assert model.sampled_power(frequency, [wide, -wide], [0.0, model.SPACING]) == pytest.approx(2 * alone, rel=0.02)
+
+
+def test_equivalent_keeps_the_density_and_takes_the_phase():
+    frequency = np.logspace(1, 9, 81)
+    transfer = -3.0 / (1 + 1j * frequency / 1e6)
+    density = np.full(frequency.size, 20e-9)
+    spectrum = model.equivalent(density, transfer)
+    assert np.allclose(np.abs(spectrum), 20e-9)
+    assert np.allclose(np.angle(spectrum), np.angle(transfer))
+    # the input node's sample, at a third of the output, scales with it
+    inner = model.equivalent(density, transfer, transfer / 3)
+    assert np.allclose(inner, spectrum / 3)
 
 
 def test_hold_keeps_three_quarters_of_white_samples_in_band():
@@ -178,16 +210,86 @@ def test_snr_follows_noise_power():
         model.snr_db(levels, 0.0)
 
 
+def test_sampled_snr_matches_a_sampled_record():
+    # an ADC's record: 4096 periods of the 16 levels with white noise of known variance
+    rng = np.random.default_rng(7)
+    periods = 4096
+    amplitude, sigma = 0.6, 400e-6
+    levels = amplitude * np.sin((np.arange(STEPS) + 0.5) * math.pi / 8)
+    record = np.tile(levels, periods) + sigma * rng.standard_normal(STEPS * periods)
+    spectrum = np.abs(np.fft.rfft(record)) ** 2
+    signal = spectrum[periods]
+    noise = spectrum.sum() - signal - spectrum[0] / 2 - spectrum[-1] / 2
+    measured = 10 * math.log10(signal / noise)
+    assert model.sampled_snr_db(levels, sigma ** 2) == pytest.approx(measured, abs=0.1)
+    assert model.sampled_snr_db(levels, sigma ** 2) == pytest.approx(10 * math.log10(amplitude ** 2 / 2 / sigma ** 2), abs=1e-9)
+    assert abs(model.sampled_snr_db(levels, 2 * sigma ** 2) - measured) > 2.9
+    with pytest.raises(model.ModelError):
+        model.sampled_snr_db(levels, 0.0)
+
+
+def test_held_white_sequence_keeps_its_band_share():
+    # white samples at 1 MS/s, each held for the whole step, on a 32 times finer grid
+    rng = np.random.default_rng(11)
+    fine = 32
+    samples = rng.standard_normal(1 << 15)
+    held = np.repeat(samples, fine)
+    spectrum = np.abs(np.fft.rfft(held)) ** 2
+    edge = samples.size // 2
+    share = (spectrum[:edge].sum() + spectrum[edge] / 2) / (spectrum.sum() - spectrum[-1] / 2)
+    assert share == pytest.approx(model.hold_fraction(), abs=0.01)
+
+
+def test_held_reading_is_the_better_one_for_white_samples():
+    levels = np.sin((np.arange(STEPS) + 0.5) * math.pi / 8)
+    noise = model.Noise({"a": 1e-7}, {}, 1e-7)
+    held = model.snr_db(levels, noise.in_band)
+    sampled = model.sampled_snr_db(levels, noise.variance)
+    assert held - sampled == pytest.approx(10 * math.log10(np.sinc(1 / 16) ** 2 / model.hold_fraction()), abs=1e-9)
+    assert sampled < held
+
+
+def flat_loop(density=30e-9, bandwidth=3e6):
+    """Closed-loop spectra of an ideal OTA: one source, one pole, the stage's noise gains."""
+    frequency = np.logspace(1, 10, 181)
+    shape = density / (1 + 1j * frequency / bandwidth)
+    return model.LoopNoise(frequency, reset=[shape] * model.LOOP_SELECTS, transfer=[shape] * model.LOOP_SELECTS,
+                           amplify=3 * shape, amplify_input=shape, hold=1.2 * shape)
+
+
 def test_noise_rises_with_temperature_and_a_noisier_ota():
     caps = ideal_stage()
     stage2 = model.Stage2(sampling=7 * 295e-15, feedback=4 * 295e-15, hold=4 * 295e-15, summing=35e-15)
     quiet = ideal_blocks()
     stage = model.stage1(caps, quiet, stage2.sampling, terms=())
-    base = model.noise_estimate(stage, stage2, quiet, 1.75, stage2.sampling)
-    hot = model.noise_estimate(stage, stage2, ideal_blocks(temperature=600.0), 1.75, stage2.sampling)
-    loud = model.noise_estimate(stage, stage2, ideal_blocks(density=60e-9), 1.75, stage2.sampling)
+    base = model.noise_estimate(stage, stage2, quiet, flat_loop(), 1.75)
+    hot = model.noise_estimate(stage, stage2, ideal_blocks(temperature=600.0), flat_loop(), 1.75)
+    loud = model.noise_estimate(stage, stage2, quiet, flat_loop(density=60e-9), 1.75)
     assert hot.terms["CS sampling"] == pytest.approx(2 * base.terms["CS sampling"])
-    assert loud.terms["OTA2 hold"] == pytest.approx(4 * base.terms["OTA2 hold"])
+    assert loud.terms["OTA2 amplify and hold"] == pytest.approx(4 * base.terms["OTA2 amplify and hold"])
+    assert base.variance == pytest.approx(sum(base.terms.values()))
+
+
+def test_ota2_phases_add_and_the_autozero_cancels():
+    caps = ideal_stage()
+    stage2 = model.Stage2(sampling=7 * 295e-15, feedback=4 * 295e-15, hold=4 * 295e-15, summing=0.0)
+    blocks = ideal_blocks()
+    stage = model.stage1(caps, blocks, stage2.sampling, terms=())
+    # poles far below 1/SPACING: both samples of each OTA see the same noise
+    loop = flat_loop(bandwidth=1e3)
+    noise = model.noise_estimate(stage, stage2, blocks, loop, 1.75)
+    parts = noise.parts
+    together = (math.sqrt(parts["OTA2 amplify"]) + math.sqrt(parts["OTA2 hold"])) ** 2
+    assert noise.terms["OTA2 amplify and hold"] == pytest.approx(together, rel=0.03)
+    # a reset sample k times the transfer sample cancels it: C_total over CF is the weight
+    weights = stage.summing / stage.feedback_cap
+    loop.transfer = [loop.reset[select] * weights[select] for select in range(model.LOOP_SELECTS)]
+    cancelled = model.noise_estimate(stage, stage2, blocks, loop, 1.75)
+    assert cancelled.terms["OTA1 with CDS"] < 0.02 * cancelled.parts["OTA1 transfer"]
+    # the same with a swapped sign doubles in amplitude
+    loop.transfer = [-spectrum for spectrum in loop.transfer]
+    doubled = model.noise_estimate(stage, stage2, blocks, loop, 1.75)
+    assert doubled.terms["OTA1 with CDS"] == pytest.approx(4 * doubled.parts["OTA1 transfer"], rel=0.03)
 
 
 @pytest.mark.parametrize("bad", [0, 1])
@@ -263,3 +365,55 @@ def test_environment_is_required(tmp_path):
                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"}
     with pytest.raises(blocksim.SimulationError):
         blocksim.Corner(environ)
+
+
+def noise_raw(path, names, points=3, body=None):
+    header = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    values = np.arange(points * len(names), dtype="<f8") + 1.0 if body is None else body
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + values.tobytes())
+
+
+def test_noise_file_is_read_by_device(tmp_path):
+    names = ["frequency", "onoise.m.xa.xota.xmt.msky", "onoise.m.xa.xota.xmt.msky.id",
+             "onoise.m.xa.xmr.msky", "onoise.m.xa.xmr.msky.id"]
+    noise_raw(tmp_path / "a.raw", names)
+    spectra = blocksim.raw(tmp_path / "a.raw")
+    assert np.allclose(spectra["frequency"], [1, 6, 11])
+    density = model.ota_density(spectra, "xa", lambda path: path.startswith("xota."))
+    assert np.allclose(density, [2, 7, 12])
+    with pytest.raises(model.ModelError):
+        model.ota_density(spectra, "xs", lambda path: True)
+
+
+def test_missing_or_garbled_noise_file_fails(tmp_path):
+    names = ["frequency", "onoise.m.xa.xota.xmt.msky"]
+    with pytest.raises(blocksim.SimulationError):
+        blocksim.raw(tmp_path / "absent.raw")
+    noise_raw(tmp_path / "short.raw", names, body=np.ones(5))
+    with pytest.raises(blocksim.SimulationError):
+        blocksim.raw(tmp_path / "short.raw")
+    noise_raw(tmp_path / "nan.raw", names, body=np.full(6, np.nan))
+    with pytest.raises(blocksim.SimulationError):
+        blocksim.raw(tmp_path / "nan.raw")
+    (tmp_path / "text.raw").write_text("Title: test\nNo. Variables: 2\n")
+    with pytest.raises(blocksim.SimulationError):
+        blocksim.raw(tmp_path / "text.raw")
+
+
+def test_ota_devices_of_the_drawn_and_the_schematic_stage(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt flat xp v1p ib vss\n"
+                    "X1 xota_tail xp xota_xp vss sky130_fd_pr__pfet_01v8_lvt w=1 l=1\n"
+                    "X2 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+                    "X3 xp p1 v1p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n"
+                    ".ends flat\n"
+                    ".subckt drawn a b\nXOTA a b daysine_ota2\nXM a b a b sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends drawn\n")
+    cells = model.read_subcircuits([path])
+    flat = model.ota_devices(cells, "flat")
+    assert flat("x1") and flat("x2") and not flat("x3")
+    drawn = model.ota_devices(cells, "drawn")
+    assert drawn("xota.xmt") and not drawn("xm")
+    with pytest.raises(model.ModelError):
+        model.ota_devices(cells, "absent")

@@ -1,0 +1,233 @@
+model noise
+* ==================================================================
+* model_noise.sp  Closed-loop OTA noise of both stages, static phases
+* ==================================================================
+
+.include ../spice/daysine_ampstage.spice
+.include ../spice/daysine_bias.spice
+.include ../spice/daysine_lshift.spice
+.param vdd=1.8 vddd=1.8
+
+* ------------------------------------------------------------------
+* Supplies, references, common mode and bias
+* ------------------------------------------------------------------
+vdda   vdda   0  {vdd}
+vddd   vddd   0  {vddd}
+vcmsrc vcmx   0  {vdd/2}
+rcm    vcmx   vcm   100
+vrefp  refpx  0  {vdd/2 + 0.3}
+vrefn  refnx  0  {vdd/2 - 0.3}
+rrefp  refpx  refp  1k
+rrefn  refnx  refn  1k
+
+* both currents from BIAS through its pd shifter, pd held low
+rpd    0      pdin  1k
+XLPD   pdin   pda pdab vddd vdda 0 daysine_lshift
+XBIAS  ib1    ib2 pda pdab vdda 0 daysine_bias
+
+* ------------------------------------------------------------------
+* Phases, select and code
+* ------------------------------------------------------------------
+* The phase sources start in p1 and are altered to p2. The selects
+* start at step 0 and are altered for steps 1 to 3, which the later
+* steps repeat. The polarity only moves the references.
+vp1    p1     0  {vdd}
+vp1b   p1b    0  0
+vp1a   p1a    0  {vdd}
+vp1ab  p1ab   0  0
+vp2    p2     0  0
+vp2b   p2b    0  {vdd}
+vp2a   p2a    0  0
+vp2ab  p2ab   0  {vdd}
+vs1    s1     0  {vdd}
+vs2    s2     0  {vdd}
+vs3    s3     0  {vdd}
+vs4    s4     0  {vdd}
+vpol   pol    0  {vdd}
+vlow   low    0  0
+vhigh  high   0  {vdd}
+
+* ------------------------------------------------------------------
+* Both stages as in the macro, code 7
+* ------------------------------------------------------------------
+XS     refp refn vcm v1p v1n s1 s2 s3 s4 pol low ib1 p1 p1b p1a p1ab p2 p2b p2a p2ab
++      pda pdab vdda 0 daysine_sinestep
+XA     v1p v1n vcm outp outn high high high low low ib2 p1 p1b p1a p1ab p2 p2b p2a p2ab
++      pda pdab vdda 0 daysine_ampstage
+
+* pins, the 1 pF of each ADC input
+clp    outp   0  1p
+cln    outn   0  1p
+
+* Each summing node floats in DC once its loop runs through capacitors.
+* A bench-only 1 TH from each output to its input sets it at the output
+* level in DC and is open from 10 Hz up. A resistor there would be
+* outweighed by junction leakage, or break the autozero at low
+* frequencies. A pin whose gate is open rests on vcm.
+ldsp   v1p    xs.xp  1t
+ldsn   v1n    xs.xn  1t
+ldap   xa.zp  xa.yp  1t
+ldan   xa.zn  xa.yn  1t
+rdop   outp   vcm  1g noisy=0
+rdon   outn   vcm  1g noisy=0
+
+* Every analysis starts its operating point near vcm on these nodes,
+* because gmin stepping fails there and source stepping takes seconds.
+.nodeset v(v1p)={vdd/2} v(v1n)={vdd/2} v(xs.xp)={vdd/2} v(xs.xn)={vdd/2}
+.nodeset v(xa.zp)={vdd/2} v(xa.zn)={vdd/2} v(xa.yp)={vdd/2} v(xa.yn)={vdd/2}
+
+* ------------------------------------------------------------------
+* OTA1 internals in the drawn stage
+* ------------------------------------------------------------------
+* The switched-capacitor CMFB has no DC operating point of its own, so
+* a noiseless stand-in holds the control node at the replica plus the
+* output common-mode error, as in the OTA bench.
+b1cm   s1cm   0  v = v(xs.xota_vrep) + (v(v1p) + v(v1n))/2 - v(vcm)
+r1cm   s1cm   xs.xota_vctl  1g noisy=0
+
+* Differential test current into the drains of the input quarters,
+* the path of an input-referred source; zero but in the .ac runs.
+i1ap   xs.xota_tail  xs.xota_xp     dc 0 ac 0
+i1bp   xs.xota_tail  xs.xota_foldp  dc 0 ac 0
+i1an   xs.xota_tail  xs.xota_xn     dc 0 ac 0
+i1bn   xs.xota_tail  xs.xota_foldn  dc 0 ac 0
+
+* ------------------------------------------------------------------
+* OTA2 internals in the amplitude stage
+* ------------------------------------------------------------------
+b2cm   s2cm   0  v = v(xa.xota.vrep) + (v(xa.zp) + v(xa.zn))/2 - v(vcm)
+r2cm   s2cm   xa.xota.vctl  1g noisy=0
+
+i2ap   xa.xota.tail  xa.xota.xp     dc 0 ac 0
+i2bp   xa.xota.tail  xa.xota.foldp  dc 0 ac 0
+i2an   xa.xota.tail  xa.xota.xn     dc 0 ac 0
+i2bn   xa.xota.tail  xa.xota.foldn  dc 0 ac 0
+
+.control
+set num_threads=1
+set filetype=binary
+
+* Each .noise writes its spectrum plot with every device's share, and
+* each .ac the transfer of the test current in the same connection.
+* The model keeps the shares of the devices of one OTA.
+
+* ------------------------------------------------------------------
+* p1: OTA1 resetting at steps 0 to 3, OTA2 amplifying
+* ------------------------------------------------------------------
+op
+print i(vdda) v(v1p) v(v1n) v(xa.zp) v(xa.zn)
+let high_level = v(high)
+set high = "$&high_level"
+
+noise v(xa.zp,xa.zn) i2ap dec 20 10 1g 1
+setplot previous
+write amplify_noise.raw
+alter i2ap ac = 1
+alter i2bp ac = 1
+alter i2an ac = -1
+alter i2bn ac = -1
+ac dec 20 10 1g
+wrdata amplify_ac.txt v(xa.zp)-v(xa.zn) v(xa.yp)-v(xa.yn)
+alter i2ap ac = 0
+alter i2bp ac = 0
+alter i2an ac = 0
+alter i2bn ac = 0
+
+noise v(xs.xp,xs.xn) i1ap dec 20 10 1g 1
+setplot previous
+write reset0_noise.raw
+alter vs1 dc = 0
+noise v(xs.xp,xs.xn) i1ap dec 20 10 1g 1
+setplot previous
+write reset1_noise.raw
+alter vs2 dc = 0
+noise v(xs.xp,xs.xn) i1ap dec 20 10 1g 1
+setplot previous
+write reset2_noise.raw
+alter vs3 dc = 0
+noise v(xs.xp,xs.xn) i1ap dec 20 10 1g 1
+setplot previous
+write reset3_noise.raw
+
+alter i1ap ac = 1
+alter i1bp ac = 1
+alter i1an ac = -1
+alter i1bn ac = -1
+ac dec 20 10 1g
+wrdata reset3_ac.txt v(xs.xp)-v(xs.xn)
+alter vs3 dc = $high
+ac dec 20 10 1g
+wrdata reset2_ac.txt v(xs.xp)-v(xs.xn)
+alter vs2 dc = $high
+ac dec 20 10 1g
+wrdata reset1_ac.txt v(xs.xp)-v(xs.xn)
+alter vs1 dc = $high
+ac dec 20 10 1g
+wrdata reset0_ac.txt v(xs.xp)-v(xs.xn)
+alter i1ap ac = 0
+alter i1bp ac = 0
+alter i1an ac = 0
+alter i1bn ac = 0
+
+* ------------------------------------------------------------------
+* p2: OTA1 transferring at steps 0 to 3, OTA2 holding
+* ------------------------------------------------------------------
+alter vp1 dc = 0
+alter vp1b dc = $high
+alter vp1a dc = 0
+alter vp1ab dc = $high
+alter vp2 dc = $high
+alter vp2b dc = 0
+alter vp2a dc = $high
+alter vp2ab dc = 0
+op
+print i(vdda) v(v1p) v(v1n) v(xa.zp) v(xa.zn) v(outp) v(outn)
+
+noise v(outp,outn) i2ap dec 20 10 1g 1
+setplot previous
+write hold_noise.raw
+alter i2ap ac = 1
+alter i2bp ac = 1
+alter i2an ac = -1
+alter i2bn ac = -1
+ac dec 20 10 1g
+wrdata hold_ac.txt v(outp)-v(outn)
+alter i2ap ac = 0
+alter i2bp ac = 0
+alter i2an ac = 0
+alter i2bn ac = 0
+
+noise v(v1p,v1n) i1ap dec 20 10 1g 1
+setplot previous
+write transfer0_noise.raw
+alter vs1 dc = 0
+noise v(v1p,v1n) i1ap dec 20 10 1g 1
+setplot previous
+write transfer1_noise.raw
+alter vs2 dc = 0
+noise v(v1p,v1n) i1ap dec 20 10 1g 1
+setplot previous
+write transfer2_noise.raw
+alter vs3 dc = 0
+noise v(v1p,v1n) i1ap dec 20 10 1g 1
+setplot previous
+write transfer3_noise.raw
+
+alter i1ap ac = 1
+alter i1bp ac = 1
+alter i1an ac = -1
+alter i1bn ac = -1
+ac dec 20 10 1g
+wrdata transfer3_ac.txt v(v1p)-v(v1n)
+alter vs3 dc = $high
+ac dec 20 10 1g
+wrdata transfer2_ac.txt v(v1p)-v(v1n)
+alter vs2 dc = $high
+ac dec 20 10 1g
+wrdata transfer1_ac.txt v(v1p)-v(v1n)
+alter vs1 dc = $high
+ac dec 20 10 1g
+wrdata transfer0_ac.txt v(v1p)-v(v1n)
+quit
+.endc
+.end
