@@ -71,10 +71,13 @@ ldan   xa.zn  xa.yn  1t
 rdop   outp   vcm  1g noisy=0
 rdon   outn   vcm  1g noisy=0
 
-* Every analysis starts its operating point near vcm on these nodes,
-* because gmin stepping fails there and source stepping takes seconds.
+* Every analysis finds its operating point again from these starts.
+* Without them gmin and source stepping take seconds and may land on
+* the reference's zero-current state, which is a DC solution too.
 .nodeset v(v1p)={vdd/2} v(v1n)={vdd/2} v(xs.xp)={vdd/2} v(xs.xn)={vdd/2}
 .nodeset v(xa.zp)={vdd/2} v(xa.zn)={vdd/2} v(xa.yp)={vdd/2} v(xa.yn)={vdd/2}
+.nodeset v(xbias.a1)=0.6 v(xbias.vp)={vdd - 1.15} v(xbias.vpc)={vdd - 1.35}
+.nodeset v(ib1)=0.7 v(ib2)=0.7
 
 * ------------------------------------------------------------------
 * OTA1 internals in the drawn stage
@@ -84,6 +87,7 @@ rdon   outn   vcm  1g noisy=0
 * output common-mode error, as in the OTA bench.
 b1cm   s1cm   0  v = v(xs.xota_vrep) + (v(v1p) + v(v1n))/2 - v(vcm)
 r1cm   s1cm   xs.xota_vctl  1g noisy=0
+.nodeset v(xs.xota_vbp)={vdd - 1.1} v(xs.xota_vctl)={vdd - 1.1}
 
 * Differential test current into the drains of the input quarters,
 * the path of an input-referred source; zero but in the .ac runs.
@@ -95,8 +99,10 @@ i1bn   xs.xota_tail  xs.xota_foldn  dc 0 ac 0
 * ------------------------------------------------------------------
 * OTA2 internals in the amplitude stage
 * ------------------------------------------------------------------
+* CMFB stand-in, operating point starts and test current as for OTA1
 b2cm   s2cm   0  v = v(xa.xota.vrep) + (v(xa.zp) + v(xa.zn))/2 - v(vcm)
 r2cm   s2cm   xa.xota.vctl  1g noisy=0
+.nodeset v(xa.xota.vbp)={vdd - 1.1} v(xa.xota.vctl)={vdd - 1.1}
 
 i2ap   xa.xota.tail  xa.xota.xp     dc 0 ac 0
 i2bp   xa.xota.tail  xa.xota.foldp  dc 0 ac 0
@@ -109,16 +115,17 @@ set filetype=binary
 
 * Each .noise writes its spectrum plot with every device's share, and
 * each .ac the transfer of the test current in the same connection.
-* The model keeps the shares of the devices of one OTA.
+* The model keeps the shares of the devices of one OTA. Each state's
+* operating point is printed first, as each analysis finds it again.
 
 * ------------------------------------------------------------------
-* p1: OTA1 resetting at steps 0 to 3, OTA2 amplifying
+* p1: OTA2 amplifying, OTA1 resetting at steps 0 to 3
 * ------------------------------------------------------------------
 op
-print i(vdda) v(v1p) v(v1n) v(xa.zp) v(xa.zn)
+let supply_amplify = -i(vdda)
+print supply_amplify
 let high_level = v(high)
 set high = "$&high_level"
-
 noise v(xa.zp,xa.zn) i2ap dec 20 10 1g 1
 setplot previous
 write amplify_noise.raw
@@ -133,35 +140,16 @@ alter i2bp ac = 0
 alter i2an ac = 0
 alter i2bn ac = 0
 
+op
+let supply_reset0 = -i(vdda)
+print supply_reset0
 noise v(xs.xp,xs.xn) i1ap dec 20 10 1g 1
 setplot previous
 write reset0_noise.raw
-alter vs1 dc = 0
-noise v(xs.xp,xs.xn) i1ap dec 20 10 1g 1
-setplot previous
-write reset1_noise.raw
-alter vs2 dc = 0
-noise v(xs.xp,xs.xn) i1ap dec 20 10 1g 1
-setplot previous
-write reset2_noise.raw
-alter vs3 dc = 0
-noise v(xs.xp,xs.xn) i1ap dec 20 10 1g 1
-setplot previous
-write reset3_noise.raw
-
 alter i1ap ac = 1
 alter i1bp ac = 1
 alter i1an ac = -1
 alter i1bn ac = -1
-ac dec 20 10 1g
-wrdata reset3_ac.txt v(xs.xp)-v(xs.xn)
-alter vs3 dc = $high
-ac dec 20 10 1g
-wrdata reset2_ac.txt v(xs.xp)-v(xs.xn)
-alter vs2 dc = $high
-ac dec 20 10 1g
-wrdata reset1_ac.txt v(xs.xp)-v(xs.xn)
-alter vs1 dc = $high
 ac dec 20 10 1g
 wrdata reset0_ac.txt v(xs.xp)-v(xs.xn)
 alter i1ap ac = 0
@@ -169,8 +157,62 @@ alter i1bp ac = 0
 alter i1an ac = 0
 alter i1bn ac = 0
 
+alter vs1 dc = 0
+op
+let supply_reset1 = -i(vdda)
+print supply_reset1
+noise v(xs.xp,xs.xn) i1ap dec 20 10 1g 1
+setplot previous
+write reset1_noise.raw
+alter i1ap ac = 1
+alter i1bp ac = 1
+alter i1an ac = -1
+alter i1bn ac = -1
+ac dec 20 10 1g
+wrdata reset1_ac.txt v(xs.xp)-v(xs.xn)
+alter i1ap ac = 0
+alter i1bp ac = 0
+alter i1an ac = 0
+alter i1bn ac = 0
+
+alter vs2 dc = 0
+op
+let supply_reset2 = -i(vdda)
+print supply_reset2
+noise v(xs.xp,xs.xn) i1ap dec 20 10 1g 1
+setplot previous
+write reset2_noise.raw
+alter i1ap ac = 1
+alter i1bp ac = 1
+alter i1an ac = -1
+alter i1bn ac = -1
+ac dec 20 10 1g
+wrdata reset2_ac.txt v(xs.xp)-v(xs.xn)
+alter i1ap ac = 0
+alter i1bp ac = 0
+alter i1an ac = 0
+alter i1bn ac = 0
+
+alter vs3 dc = 0
+op
+let supply_reset3 = -i(vdda)
+print supply_reset3
+noise v(xs.xp,xs.xn) i1ap dec 20 10 1g 1
+setplot previous
+write reset3_noise.raw
+alter i1ap ac = 1
+alter i1bp ac = 1
+alter i1an ac = -1
+alter i1bn ac = -1
+ac dec 20 10 1g
+wrdata reset3_ac.txt v(xs.xp)-v(xs.xn)
+alter i1ap ac = 0
+alter i1bp ac = 0
+alter i1an ac = 0
+alter i1bn ac = 0
+
 * ------------------------------------------------------------------
-* p2: OTA1 transferring at steps 0 to 3, OTA2 holding
+* p2: OTA2 holding, OTA1 transferring at steps 3 to 0
 * ------------------------------------------------------------------
 alter vp1 dc = 0
 alter vp1b dc = $high
@@ -181,8 +223,8 @@ alter vp2b dc = 0
 alter vp2a dc = $high
 alter vp2ab dc = 0
 op
-print i(vdda) v(v1p) v(v1n) v(xa.zp) v(xa.zn) v(outp) v(outn)
-
+let supply_hold = -i(vdda)
+print supply_hold
 noise v(outp,outn) i2ap dec 20 10 1g 1
 setplot previous
 write hold_noise.raw
@@ -197,37 +239,76 @@ alter i2bp ac = 0
 alter i2an ac = 0
 alter i2bn ac = 0
 
-noise v(v1p,v1n) i1ap dec 20 10 1g 1
-setplot previous
-write transfer0_noise.raw
-alter vs1 dc = 0
-noise v(v1p,v1n) i1ap dec 20 10 1g 1
-setplot previous
-write transfer1_noise.raw
-alter vs2 dc = 0
-noise v(v1p,v1n) i1ap dec 20 10 1g 1
-setplot previous
-write transfer2_noise.raw
-alter vs3 dc = 0
+op
+let supply_transfer3 = -i(vdda)
+print supply_transfer3
 noise v(v1p,v1n) i1ap dec 20 10 1g 1
 setplot previous
 write transfer3_noise.raw
-
 alter i1ap ac = 1
 alter i1bp ac = 1
 alter i1an ac = -1
 alter i1bn ac = -1
 ac dec 20 10 1g
 wrdata transfer3_ac.txt v(v1p)-v(v1n)
+alter i1ap ac = 0
+alter i1bp ac = 0
+alter i1an ac = 0
+alter i1bn ac = 0
+
 alter vs3 dc = $high
+op
+let supply_transfer2 = -i(vdda)
+print supply_transfer2
+noise v(v1p,v1n) i1ap dec 20 10 1g 1
+setplot previous
+write transfer2_noise.raw
+alter i1ap ac = 1
+alter i1bp ac = 1
+alter i1an ac = -1
+alter i1bn ac = -1
 ac dec 20 10 1g
 wrdata transfer2_ac.txt v(v1p)-v(v1n)
+alter i1ap ac = 0
+alter i1bp ac = 0
+alter i1an ac = 0
+alter i1bn ac = 0
+
 alter vs2 dc = $high
+op
+let supply_transfer1 = -i(vdda)
+print supply_transfer1
+noise v(v1p,v1n) i1ap dec 20 10 1g 1
+setplot previous
+write transfer1_noise.raw
+alter i1ap ac = 1
+alter i1bp ac = 1
+alter i1an ac = -1
+alter i1bn ac = -1
 ac dec 20 10 1g
 wrdata transfer1_ac.txt v(v1p)-v(v1n)
+alter i1ap ac = 0
+alter i1bp ac = 0
+alter i1an ac = 0
+alter i1bn ac = 0
+
 alter vs1 dc = $high
+op
+let supply_transfer0 = -i(vdda)
+print supply_transfer0
+noise v(v1p,v1n) i1ap dec 20 10 1g 1
+setplot previous
+write transfer0_noise.raw
+alter i1ap ac = 1
+alter i1bp ac = 1
+alter i1an ac = -1
+alter i1bn ac = -1
 ac dec 20 10 1g
 wrdata transfer0_ac.txt v(v1p)-v(v1n)
+alter i1ap ac = 0
+alter i1bp ac = 0
+alter i1an ac = 0
+alter i1bn ac = 0
 quit
 .endc
 .end

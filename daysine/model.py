@@ -27,7 +27,7 @@ GROUPS = 4
 REFERENCE = 0.6            # refp - refn, V
 CODE = 7                   # amplitude code of the macro rows
 TRANSFER = 480e-9          # p2 up to the level strobe
-SPACING = 500e-9           # p1 reset sample to p2 transfer sample
+SPACING = 500e-9           # p1 sample to the p2 sample of the same step
 PIN_LOAD = 1e-12           # each output pin
 NOISE_FROM = 10.0          # lowest noise frequency, Hz
 FINE = 200001              # points of the grid that delayed noise is integrated on
@@ -41,6 +41,8 @@ SEEDS = tuple(range(1, 33))
 STAGE1_INSTANCE = "xs"
 STAGE2_INSTANCE = "xa"
 LOOP_SELECTS = 4
+LIVE_SUPPLY = 10e-6        # least analog supply current of a live operating point
+LIVE_SHARE = 0.8           # least share of the largest in every state
 
 # ------------------------------------------------------------------
 # OTA2 internals
@@ -666,9 +668,22 @@ def ota_density(spectra, instance, keep):
     return np.sqrt(power)
 
 
-def read_loop(folder, stage_cells, amp_cells):
+def check_supplies(log, names):
+    """Every static state of the noise run must find the same live operating point."""
+    supplies = {name: blocksim.printed(log, f"supply_{name}") for name in names}
+    largest = max(supplies.values())
+    dead = [name for name, value in supplies.items() if value < LIVE_SHARE * largest]
+    if largest < LIVE_SUPPLY or dead:
+        raise ModelError("the noise run found a dead operating point in "
+                         + ", ".join(dead or supplies) + f" (largest supply {1e6 * largest:.1f} uA)")
+
+
+def read_loop(folder, log, stage_cells, amp_cells):
     """OTA noise of each connection from the closed-loop .noise and .ac runs."""
     folder = Path(folder)
+    names = ["amplify", "hold"] + [f"{phase}{select}" for phase in ("reset", "transfer")
+                                   for select in range(LOOP_SELECTS)]
+    check_supplies(log, names)
     stage_keep = ota_devices(stage_cells, "daysine_sinestep")
     amp_keep = ota_devices(amp_cells, "daysine_ampstage")
     frequency = None
@@ -724,8 +739,8 @@ def main(arguments=None):
         rejection, order, seed_index = worst_rejection(draws)
         nominal_rejection, nominal_order = harmonic_rejection(output)
 
-        loop_folder, _ = blocksim.run(blocksim.ROOT / "benches" / "model_noise.sp", corner, "noise")
-        loop = read_loop(loop_folder, cells, amp_cells)
+        loop_folder, loop_log = blocksim.run(blocksim.ROOT / "benches" / "model_noise.sp", corner, "noise")
+        loop = read_loop(loop_folder, loop_log, cells, amp_cells)
         noise = noise_estimate(model, s2, blocks, loop, s2.sampling / s2.feedback)
         sampled = sampled_snr_db(output, noise.variance)
         held = snr_db(output, noise.in_band)

@@ -417,3 +417,14 @@ def test_ota_devices_of_the_drawn_and_the_schematic_stage(tmp_path):
     assert drawn("xota.xmt") and not drawn("xm")
     with pytest.raises(model.ModelError):
         model.ota_devices(cells, "absent")
+
+
+@pytest.mark.parametrize("dead", ["hold", "reset2"])
+def test_dead_operating_point_fails(dead):
+    names = ["amplify", "hold", "reset2"]
+    log = "".join(f"supply_{name} = {1.95e-08 if name == dead else 8.1e-05}\n" for name in names)
+    with pytest.raises(model.ModelError, match=dead):
+        model.check_supplies(log, names)
+    model.check_supplies(log.replace("1.95e-08", "7.9e-05"), names)
+    with pytest.raises(blocksim.SimulationError):
+        model.check_supplies(log, names + ["transfer0"])
