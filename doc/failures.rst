@@ -614,3 +614,61 @@ the unchanged routed netlist. The RTL declares select[3:1], OpenROAD
 writes wire [3:0] select, and eqy matched the bits by position. With
 splitnets on, each bit is named by its index, and all 15 partitions
 are proven.
+
+51. Dead operating point in the static noise runs
+=================================================
+
+The first run of the closed-loop noise deck of the model bench at the
+slow corner (`signoff sim signoff/daysine.toml model --corner slow`,
+2026-12-23) settled every analysis of the p2 state, and in a later run
+the reset state of step 1, with 20 to 30 nA of analog supply. OTA1
+then read 7,581 uV and snr_db 41 dB. Each .noise and .ac finds its
+operating point again, and at ss and -40 C gmin and source stepping
+failed and landed on the zero-current state of the current reference,
+which is a DC solution because the reference starts only through a
+capacitor. The deck now gives starting voltages to the summing and
+output nodes, the reference and each OTA's bias and control nodes, and
+prints each state's supply current. The model fails the bench when a
+state draws less than 80 % of the largest, or the largest is under
+10 uA. Since then every state at every corner has drawn the same
+current.
+
+An earlier version held the floating summing nodes with 1 TOhm, and
+the stage-1 output common mode settled at 1.47 V at tt, because
+junction leakage outweighed the resistor. 1 GOhm would break the
+autozero below about 80 Hz, so a 1 TH inductor from output to input
+now closes the loop at DC and is open from 10 Hz up.
+
+52. SNR as the ADC samples it, on the first-cut OTAs
+====================================================
+
+The model bench reads the SNR as the monitor ADC takes it, one sample
+a step with every variance in full, and takes each OTA term from a
+closed-loop .noise of its own connection, with the reset and transfer
+samples of OTA1 and the amplify and hold samples of OTA2 added in
+amplitude. On the first-cut OTAs (`signoff sim signoff/daysine.toml
+model` at each corner, commit dcb22b0, 2026-12-23) it gave the
+following terms at the output, in uV rms per sample.
+
+==================================  ======  ======  ======
+Term                                tt      slow    fast
+==================================  ======  ======  ======
+summing node reset                  129.1   105.0   154.0
+reference sampling                  82.6    67.9    97.0
+OTA1 with its autozero              587.3   578.6   677.3
+CS sampling                         110.8   91.8    129.3
+CF2 reset                           83.8    69.4    97.8
+CH sampling                         83.8    69.4    97.8
+OTA2 amplifying and holding         429.6   403.0   474.8
+all terms                           761.1   728.6   867.8
+snr_sampled_db                      60.98   61.36   59.84
+snr_held_db                         62.04   62.42   60.90
+==================================  ======  ======  ======
+
+The sampled reading is the worse by 1.06 dB at every corner and sets
+snr_db. The OTA1 term grows with the noise gain C_total/CF, so the
+peak steps (3, 4, 11 and 12) are the noisiest, 324, 527, 669 and
+742 uV at tt for the selects of steps 0 to 3. The model treats each
+OTA as one input-referred source with the phase of its input-pair
+path, so cascode and load noise entering at other nodes may not follow
+that phase exactly.
