@@ -192,9 +192,9 @@ def parse_output(run, bench, rows):
     return figures, verdicts
 
 
-def run_all(jobs):
-    """jobs: (key, function) pairs, at most PARALLEL at a time."""
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+def run_all(jobs, parallel=PARALLEL):
+    """jobs: (key, function) pairs, at most parallel at a time."""
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
         futures = [(key, pool.submit(function)) for key, function in jobs]
         return {key: future.result() for key, future in futures}
 
@@ -242,7 +242,7 @@ def title(text, mark, over=False):
     return f"{rule}\n{text}\n{rule}" if over else f"{text}\n{rule}"
 
 
-def run_section(started, state, runs, rows_of):
+def run_section(started, state, runs, rows_of, parallel=PARALLEL):
     commit, changed, digest = state
     if changed:
         tree = (f"The working tree had changes to {', '.join(f'``{name}``' for name in changed)} "
@@ -257,7 +257,7 @@ def run_section(started, state, runs, rows_of):
                  ["Date", started.strftime("%Y-%m-%d %H:%M UTC")],
                  ["Commit", commit],
                  ["Machine", machine()],
-                 ["Simulations at once", str(PARALLEL)],
+                 ["Simulations at once", str(parallel)],
                  ["CPU time of all runs", f"{cpu / 60:.1f} min"],
              ]), "",
              tree, "",
@@ -280,18 +280,19 @@ def header(name):
 def crossings(options):
     work = Path("build/crossings")
     config = work / "crossings.toml"
-    rows = spec_rows(BENCHES)
-    write_config(ROOT / config, [case_corner(case) for case in CASES], BENCHES, rows)
+    benches = options.bench or BENCHES
+    rows = spec_rows(benches)
+    write_config(ROOT / config, [case_corner(case) for case in CASES], benches, rows)
     started = datetime.datetime.now(datetime.timezone.utc)
     state = tree_state()
 
     jobs = []
-    for bench in BENCHES:
+    for bench in benches:
         for case in CASES:
             out = work / f"{bench}_{case['name']}"
             jobs.append(((bench, case["name"]),
                          lambda bench=bench, case=case, out=out: run_sim(config, bench, case["name"], out)))
-    runs = run_all(jobs)
+    runs = run_all(jobs, options.jobs)
 
     failures, body = [], []
     for (bench, case), run in runs.items():
@@ -308,15 +309,19 @@ def crossings(options):
                              f"{verdict['value']}{unit}", verdict["limit"],
                              verdict["status"] + (" (stretch)" if row.get("stretch") else "")])
 
-    text = header("make crossings") + [
+    command = "make crossings" if benches == BENCHES else \
+        "python3 scripts/crossings.py crossings " + " ".join(f"--bench {bench}" for bench in benches)
+    text = header(command) + [
         title("Daysine range crossings", "=", over=True), "",
-        "Each block bench ran once, outside CI, at the crossings of the specification's "
+        ("Each block bench ran once" if benches == BENCHES else
+         f"The benches {', '.join(benches)} ran once each") +
+        ", outside CI, at the crossings of the specification's "
         "supply, temperature and process ranges that its corners do not cover.", "",
         title("Cases", "="), "",
         rst_table(["Case", "Process", "vdda (V)", "vddd (V)", "Temperature (C)", "Resistors and capacitors"],
                   [[case["name"], case["process"], f"{case['vdda']}", f"{case['vddd']}", f"{case['temp']}",
                     case["passives"]] for case in CASES]), "",
-    ] + run_section(started, state, runs, lambda key: f"{key[0]} at {key[1]}") + [
+    ] + run_section(started, state, runs, lambda key: f"{key[0]} at {key[1]}", options.jobs) + [
         title("Results", "="), "",
         "The table gives, for each bench and case, every row of the specification and of "
         "the project that the bench is judged by, with its figure and verdict. Rows of "
@@ -325,7 +330,8 @@ def crossings(options):
     ]
     if failures:
         text += [title("Runs that failed", "="), ""] + [f"- {failure}" for failure in failures] + [""]
-    (ROOT / "doc/crossings.rst").write_text("\n".join(text))
+    document = "doc/crossings.rst" if benches == BENCHES else f"doc/crossings_{'_'.join(benches)}.rst"
+    (ROOT / document).write_text("\n".join(text))
 
     for failure in failures:
         print(f"crossings: {failure}", file=sys.stderr)
@@ -427,6 +433,9 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/crossings.py",
                                      description="Runs outside CI whose results are recorded in doc/.")
     parser.add_argument("what", choices=["crossings", "release"])
+    parser.add_argument("--bench", action="append", choices=BENCHES,
+                        help="crossings of these benches only, written to doc/crossings_NAMES.rst")
+    parser.add_argument("--jobs", type=int, default=PARALLEL, help="simulations at once")
     options = parser.parse_args(arguments)
     return {"crossings": crossings, "release": release}[options.what](options)
 
