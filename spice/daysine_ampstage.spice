@@ -207,8 +207,10 @@ XMOnn    zn    og    outn  vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.
 XMOnp    zn    ogb   outn  vdda  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output clamp to vcm while hold or mute is high
-XMKp     outp  clg   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKn     outn  clg   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Four 2 um fingers, so that the clamped pins follow the vcm dip of the
+* first transfer within about 1 ns.
+XMKp     outp  clg   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XMKn     outn  clg   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 
 * wire and bottom-plate estimates: 10 fF per Cu2 bottom plate, and
 * OTA2's own pin wiring on y and z. OTA2's inner nets carry their
