@@ -117,11 +117,11 @@ bgdn2  gdn2   0  v = v(xol2.vbp)
 rgdp2  gdp2   xol2.gp  1g
 rgdn2  gdn2   xol2.gn  1g
 
-* Newton does not find this copy's operating point at the slow corner
-* with 0.3 V a side from the solution of the step before, so each
-* operating point starts from the balanced state.
+* Newton does not find this copy's operating point at ss and -40 C with
+* 0.3 V a side unless each operating point starts from the balanced state.
 .nodeset v(dop2)={vdd/2} v(don2)={vdd/2} v(dip2)={vdd/2} v(din2)={vdd/2} v(xol2.tail)={vdd/2+0.6}
-+ v(xol2.xp)=0.65 v(xol2.xn)=0.65 v(xol2.vctl)={vdd/2} v(xol2.vbs)=0.9 v(xol2.vk)={vdd/2}
++ v(xol2.xp)=0.65 v(xol2.xn)=0.65 v(xol2.vctl)={vdd-1.05} v(xol2.gp)={vdd-1.05} v(xol2.gn)={vdd-1.05}
++ v(xol2.vbs)=0.9 v(xol2.vk)={vdd-1.2}
 
 * ------------------------------------------------------------------
 * Transient copy: unity gain, real CMFB, then power-down
