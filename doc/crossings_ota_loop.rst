@@ -4,7 +4,7 @@
 Daysine range crossings
 =======================
 
-The benches ota, loop ran once each, outside CI, at the crossings of the specification's supply, temperature and process ranges that its corners do not cover.
+The benches ota and loop ran once each, outside CI, at the crossings of the specification's supply, temperature and process ranges that its corners do not cover.
 
 Cases
 =====
