@@ -1,7 +1,7 @@
 * ==================================================================
 * daysine_ampstage.spice  Amplitude stage with output hold
 * ==================================================================
-.include daysine_ota2.spice
+.include daysine_ota.spice
 .include daysine_gates.spice
 
 * ------------------------------------------------------------------
@@ -34,7 +34,7 @@ X2 top bot daysine_cu2_2
 + p1 p1b p1a p1ab p2 p2b p2a p2ab pd pdb vdda vss
 
 * OTA2, inverting on each half
-XOTA yp yn zp zn vcm ib p1 p1b p2 p2b hold holdb pd pdb vdda vss daysine_ota2
+XOTA yp yn zp zn vcm ib p1 p1b p2 p2b hold holdb pd pdb vdda vss daysine_ota
 
 * phase and mode decode
 XIHB   hold holdb       vdda vss daysine_inv
@@ -213,8 +213,8 @@ XMKp     outp  clg   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.
 XMKn     outn  clg   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 
 * wire and bottom-plate estimates: 10 fF per Cu2 bottom plate, and
-* OTA2's own pin wiring on y and z. OTA2's inner nets carry their
-* estimates in its own netlist.
+* OTA2's own pin wiring on y and z. The OTA's inner nets get no
+* estimate, because the OTA subcircuit is also the drawn OTA1.
 Cwyp   yp   vss 35f
 Cwyn   yn   vss 35f
 Cwzp   zp   vss 90f
