@@ -672,3 +672,48 @@ peak steps (3, 4, 11 and 12) are the noisiest, 324, 527, 669 and
 OTA as one input-referred source with the phase of its input-pair
 path, so cascode and load noise entering at other nodes may not follow
 that phase exactly.
+
+53. Two-stage OTA latched at DC through its own common mode
+===========================================================
+
+The first netlists of the two-stage OTA2 settled with both outputs at
+vdda, with the common-mode control first on the first-stage sinks
+(a scratch open-loop deck at slow) and then on the second-stage loads
+(loop bench at fast). Control of the first-stage load closes a positive
+common-mode loop through two inverting stages, and the tail's output
+conductance closes another through the feedback path, here the 1 GOhm
+DC network of the benches. A local loop now holds the mean of the
+first-stage outputs at the drivers' gate voltage, the switched-capacitor
+control acts on part of the second-stage loads, and the benches hold
+the OTA2 input common mode at vcm.
+
+54. Class-A OTA2 could not slew at the slow corner
+==================================================
+
+The ampstage bench at slow gave 38 % at code 7 with the first class-A
+version of OTA2, because a rising output was limited to about 2 V/us
+by 7 uA of load current into about 3.3 pF. Half of each load is now
+coupled to its driver's gate through a capacitor and refreshed to its
+bias once a period, so that a rising output takes more than the
+quiescent current.
+
+55. Gain error of the two-stage OTA2 in the amplitude stage at slow
+===================================================================
+
+With the two-stage OTA2 (commit f15733a, `signoff sim
+signoff/daysine.toml ampstage --corner slow`, 2026-12-23) the codes
+G = 2 to 7 gave gain errors of 0.93, 0.19, 0.10, 0.19, 0.69 and 0.73 %
+at slow, against 0.04 and 0.05 % at tt and fast. The drive bench gave
+1.43 % at slow, at the smallest level, and the chip bench 0.30 % of FS
+against 0.06 % with the recycling OTA. A run with the inner nodes saved
+shows the differential output settled to 0.2 mV within the amplify
+phase, with a common-mode kick of about 30 mV that settles within the
+phase, so the error is static and not a settling tail. The OTA2 input
+common mode, which only the stage's capacitors define, drifts from
+-4 mV at code 2 to -110 mV at code 7. Neither the pattern across the
+codes nor that drift has been traced to its cause. Eleven variants of
+the Miller capacitor, the tail current, the common-mode control and the
+load-gate refresh were run at slow on copies, and none removed the
+error at both small and large codes. The amplitude stage keeps the
+recycling OTA until the cause is found, and the two-stage OTA2 stays on
+the pending list.
