@@ -284,3 +284,74 @@ f90bcd8 on 2026-12-23. Their figures are listed in the following table.
        across the sampling edges, on the RTL and the gate netlist
      - 0 failures and 0 unknown outputs in 10,423 checks of each
        view; the planted fault seq_pol_early is caught
+
+6. Review of the whole specification
+====================================
+
+The built macro, with the model, the sequencer's bench and flow, the
+drive bench and the drawn sine-step stage, was read against the
+specification and the project, and the noise terms were recomputed
+from the model's own functions. The findings are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D6
+     - The SNR was estimated for a held waveform, while the ADC takes
+       one sample a step in the drive window, so every variance counts
+       in full. The amplify and hold terms of OTA2 were added in power,
+       and each OTA term came from a single pole on the open-loop
+       noise.
+     - serious
+     - The model prints snr_sampled_db and snr_held_db, and snr is the
+       worse. Each OTA term comes from a closed-loop .noise of its own
+       connection, and the terms of one OTA that reach a level through
+       two phases add in amplitude through their complex transfers
+       (failure notes 51 and 52). The circuit part, a quieter OTA in
+       each stage, stays open: a two-stage OTA2 was built and not yet
+       taken into the amplitude stage (failure note 55).
+     - model bench (snr) at every corner; tests/test_model.py with a
+       synthetic sequence of known variance and a held white sequence
+   * - D7
+     - The routed sequencer was not the simulated one, since the flow
+       ran its own synthesis.
+     - serious
+     - The flow places the netlist of scripts/synth_seq.sh, seqbench
+       runs the routed netlist, and eqy proves the synthesised and the
+       routed netlists against the RTL, with every register's clock
+       edge compared as well (failure notes 49 and 50).
+     - seqflow (sequencer_equivalence), seqbench on the routed
+       netlist, tests/test_seq_equiv.py with planted netlist changes
+   * - D8
+     - The datasheet gave the output lag as half a cycle and called the
+       whole array common-centroid, and the drive bench never started
+       an acquisition from the opposite sample.
+     - minor
+     - The datasheet gives a lag of one clock period and the centroid
+       distance of each group. The drive bench acquires the odd steps
+       from the opposite of each sample.
+     - drive bench (drive_window_opposite); datasheet, sections 4.1
+       and 9
+   * - D9
+     - rest_at_common_mode was 7.4 to 8.1 mV against 10 mV, set by a
+       2 ns dip of vcm at the first transfer after wake.
+     - margin
+     - The dip comes from a common-mode charge of 100 fC that the
+       sine-step stage draws from vcm in its first transfer. The vcm
+       decoupling is doubled to 32 Cu2 and the pin clamp is four times
+       wider (failure note 48).
+     - chip bench (rest_at_common_mode) at every corner
+   * - D10
+     - `make chip` failed on a fresh clone, because its target did not
+       build the layout of the sine-step stage.
+     - serious for the user
+     - The target builds the layout and the logic view it reads.
+     - tests/test_make_chip.py, which fails when a file that the chip
+       bench reads would not be built
