@@ -197,9 +197,12 @@ Some runs fall outside CI and are recorded with their commit:
 
 The sine-step stage is drawn by one Magic script,
 layout/daysine_sinestep.tcl, from the kit's device generators. The 480
-Cu1 units of both halves form one common-centroid array with a ring of
-dummies, with top plates and bottom plates on separate tracks, and
-OTA1 has its input quarters and mirrors in common centroid. The
+Cu1 units of both halves form one array with a ring of dummies, with
+top plates and bottom plates on separate tracks, and OTA1 has its
+input quarters and mirrors in common centroid. Cin is point-symmetric
+about the array centre, while the feedback groups have odd unit counts
+and their centroids lie 0.5 to 9.9 um from it (datasheet, section 9).
+The
 following table compares the schematic and the extracted stage in the
 sinestep bench. The extracted figures are those of the run above, and
 the schematic ones come from `signoff sim --schematic` at commit
@@ -226,7 +229,8 @@ run` prints a verdict as its last line, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending
 list, signoff/pending.
 
-The main job simulates the whole macro at the typical corner from
+The main job builds the sequencer's logic view and the layout of the
+sine-step stage, simulates the whole macro at the typical corner from
 power-down release, prints its figures and writes doc/chip_tt.png:
 
     make chip
@@ -279,36 +283,48 @@ cores.
 |---|---|---|---|
 | sinestep | stage 1, extracted, with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, the first period after a 1 us wake | sine_levels, sine_levels_mismatch | 4.1 to 5.0 min |
 | ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.5 to 1.8 min |
-| drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1 | drive_window | about 1 min |
+| drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1, and a second pair that acquires the odd steps from the opposite of each sample | drive_window, drive_window_opposite | about 1 min |
 | loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 4 to 9 s |
 | ota | open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 6 to 7 s |
 | bias | pd release from all-zero nodes, a second power-down entry and a 10 us supply ramp, loaded by two OTAs | bias_startup, bias_entry_overshoot | about 9 s |
 | clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 25 to 26 s |
 | powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | about 1.6 min |
 | chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, chip_harmonics, flat_output | 8.7 to 9.9 min |
-| model | command `python3 -m daysine.model`: benches/model_blocks.sp, then the sinestep deck on the extracted stage, then the model | harmonics, snr, model_agreement | 3.9 to 4.5 min |
-| seqbench | command scripts/seqbench.sh, no corner | sequencer_bench, sequencer_reset | 1 s |
-| seqflow | command scripts/seqflow.sh, no corner | sequencer_routed, sequencer_slack | 1.1 min |
+| model | command `python3 -m daysine.model`: benches/model_blocks.sp, benches/model_noise.sp on the extracted stage and the amplitude stage, then the sinestep deck on the extracted stage, then the model | harmonics, snr, model_agreement | 3.9 to 4.5 min |
+| seqbench | command scripts/seqbench.sh, no corner, on the RTL and the routed netlist | sequencer_bench, sequencer_reset | about 1.1 min |
+| seqflow | command scripts/seqflow.sh, no corner | sequencer_routed, sequencer_slack, sequencer_equivalence | about 1.2 min |
 
 The model bench runs once at each corner with the extracted stage as
 its cell. benches/model_blocks.sp gives OTA1 and OTA2 at their BIAS
-currents (DC transfer against output swing, open-loop response and
-.noise with the inputs held for AC), one Cu1 and one Cu2 unit, the
-kit's MIM mismatch coefficient and the channel charge of the OTA1
-reset switch. daysine/model.py then reads every MIM unit and wiring
+currents (DC transfer against output swing and open-loop response),
+one Cu1 and one Cu2 unit, the kit's MIM mismatch coefficient and the
+channel charge of the OTA1 reset switch. benches/model_noise.sp holds
+the extracted sine-step stage and the amplitude stage at code 7 in
+static phases, p1 for OTA1 resetting and OTA2 amplifying and p2 for
+OTA1 transferring and OTA2 holding, at the selects of steps 0 to 3.
+Each state gives a .noise with every device's share and an .ac of a
+test current at the input pair's drains, which gives the phase of
+that OTA's noise in the connection. daysine/model.py then reads every MIM unit and wiring
 capacitor of the extracted stage and solves the charge on both summing
 nodes for each of the 16 steps, with finite gain from the transfer,
 injection and settling. It takes CS, CF and CH from the amplitude
 stage's netlist and the OTA2 transfer for the amplify and hold phases,
 draws the MIM units with 32 fixed seeds for the harmonics, and sums
-the noise terms of the datasheet's section 7. It then runs the sinestep
+the noise terms of the datasheet's section 7. The terms of one OTA
+that reach a level through two phases are added in amplitude through
+their transfers. snr_sampled_db counts every variance in full, as the
+ADC takes one sample a step, snr_held_db keeps the held waveform's
+share from DC to 500 kHz, and snr_db is the worse of the two. It then runs the sinestep
 deck on the extracted stage and compares the 16 level errors. Nothing
 is read from another bench.
 
 The sequencer bench, seqbench, is a command and not a deck. It runs
-once, with no corner. scripts/seqbench.sh synthesises the RTL in the
-run's own folder and runs benches/seq_tb.sv in Icarus twice, on the RTL
-and on the gate netlist with the kit's functional cell models. The
+once, with no corner. scripts/seqbench.sh runs `scripts/seqflow.sh
+--netlist` in a folder of its own run, which synthesises the RTL with
+scripts/synth_seq.sh and takes that netlist through the stock flow. It
+then runs benches/seq_tb.sv in Icarus twice, on the RTL and on the
+routed netlist (the flow's 6_final.v) with the kit's functional cell
+models. The
 bench compares every output with the reference model in
 benches/seq_ref.sv 10 ns before each clock edge and 5 ns after each pd
 assertion, and counts the outputs that are unknown. It changes the gain
@@ -324,20 +340,30 @@ both runs.
 | failures | sequencer_bench | outputs that differ from the model, over 10,423 checks of six outputs in each run |
 | unknown_outputs | sequencer_reset | outputs with an X or Z bit at the same checks |
 
-One seqbench run took 0.8 s of user time on one core, outside CI.
+One seqbench run took 75 s of user time and 66 s of wall time through
+`signoff sim signoff/daysine.toml seqbench` on 2026-12-23 at commit
+8897efe, outside CI, most of it in the flow.
 
-The flow bench, seqflow, runs the stock OpenROAD flow on sky130hd
-with the configuration and constraints in flow/, and then OpenSTA on
-the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
-1.95 V) Liberty corners, one at a time, with a 5 % derate on cells and
-nets. The flow extracts the routed wiring with its one nominal RC rule
-set, so both corners read the same parasitics, and no minimum or
-maximum RC corner is timed. The flow synthesises the RTL itself and maps hold2 to a
-set-flop behind a clock inverter, where scripts/synth_seq.sh uses a
-falling-edge set-reset flop, so the routed netlist and the simulated
-one differ in that flop. Its figures count routing DRC, antenna, slew,
-capacitance and fanout violations, and the worst setup, hold and
-recovery slack over both corners.
+The flow bench, seqflow, synthesises the RTL with scripts/synth_seq.sh
+in its run folder and gives that netlist to the stock OpenROAD flow on
+sky130hd as SYNTH_NETLIST_FILES, with the configuration and
+constraints in flow/. The flow then skips its own synthesis and places
+the netlist that the chip and powerdown benches simulate. Its later
+steps add a clock tree, hold and port buffers and split the tie cell,
+which gives 92 cells against 66. OpenSTA then times the routed design
+at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners, one at a time, with a 5 % derate on cells and nets. The flow
+extracts the routed wiring with its one nominal RC rule set, so both
+corners read the same parasitics, and no minimum or maximum RC corner
+is timed. scripts/seq_equiv.sh then proves the synthesised and the
+routed netlists against the RTL with eqy, with the cell functions
+taken from the kit's Liberty, and compares the clock edge of every
+register with the RTL, which eqy does not see. The figures count
+routing DRC, antenna, slew, capacitance and fanout violations, the
+worst setup, hold and recovery slack over both corners, and the
+netlists not proven equivalent. One run took 79 s of user time and
+70 s of wall time through `signoff sim signoff/daysine.toml seqflow`
+on 2026-12-23 at commit 8897efe.
 
 The whole CI (.ci/run on a clean clone, with `make test` and its
 `signoff run` of both configurations) took 39.0 min of wall time and
