@@ -67,24 +67,21 @@ def test_swapped_edge_fails(tmp_path, capsys, old, new):
     assert "1 differences" in printed
 
 
-def test_clock_from_logic_fails(tmp_path, capsys):
+@pytest.mark.parametrize("old, new, message", [
+    ("sky130_fd_sc_hd__clkbuf_1 buffer (.A(clk), .X(clk_b));",
+     "sky130_fd_sc_hd__and2_1 buffer (.A(clk), .B(d), .X(clk_b));",
+     "clocked by an internal net"),
+    ("sky130_fd_sc_hd__dfxtp_1 second (.CLK(clk_n), .D(q[1]), .Q(q[2]));",
+     "assign q[2] = q[1];",
+     "2 registers in the RTL, 1 in the netlist"),
+])
+def test_changed_register_structure_fails(tmp_path, capsys, old, new, message):
     gold = to_json(tmp_path, "rtl", RTL, False)
-    gated = GATES.replace("sky130_fd_sc_hd__clkbuf_1 buffer (.A(clk), .X(clk_b));",
-                          "sky130_fd_sc_hd__and2_1 buffer (.A(clk), .B(d), .X(clk_b));")
-    gate = to_json(tmp_path, "gates", gated, True)
+    assert old in GATES
+    gate = to_json(tmp_path, "gates", GATES.replace(old, new), True)
     code, printed = run(capsys, gold, gate)
     assert code == 1
-    assert "clocked by an internal net" in printed
-
-
-def test_missing_register_fails(tmp_path, capsys):
-    gold = to_json(tmp_path, "rtl", RTL, False)
-    single = GATES.replace("sky130_fd_sc_hd__dfxtp_1 second (.CLK(clk_n), .D(q[1]), .Q(q[2]));",
-                           "assign q[2] = q[1];")
-    gate = to_json(tmp_path, "gates", single, True)
-    code, printed = run(capsys, gold, gate)
-    assert code == 1
-    assert "2 registers in the RTL, 1 in the netlist" in printed
+    assert message in printed
 
 
 def test_missing_or_garbled_input_fails(tmp_path, capsys):

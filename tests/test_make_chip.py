@@ -99,19 +99,14 @@ def test_make_chip_builds_every_input(clean_tree):
     assert unbuilt(clean_tree) == []
 
 
-def test_missing_layout_prerequisite_is_seen(clean_tree):
+@pytest.mark.parametrize("prerequisite, missing", [
+    (r" layout\b", "build/layout/daysine_sinestep.gds"),
+    (r" \$\(SEQ_LOGIC\)", "build/seq/daysine_seq.vvp"),
+])
+def test_missing_prerequisite_is_seen(clean_tree, prerequisite, missing):
     makefile = clean_tree / "Makefile"
     text = makefile.read_text()
-    changed = re.sub(r"^(chip:.*?) layout\b", r"\1", text, count=1, flags=re.MULTILINE)
+    changed = re.sub(r"^(chip:.*?)" + prerequisite, r"\1", text, count=1, flags=re.MULTILINE)
     assert changed != text
     makefile.write_text(changed)
-    assert unbuilt(clean_tree) == ["build/layout/daysine_sinestep.gds"]
-
-
-def test_missing_logic_view_is_seen(clean_tree):
-    makefile = clean_tree / "Makefile"
-    text = makefile.read_text()
-    changed = re.sub(r"^(chip:.*?) \$\(SEQ_LOGIC\)", r"\1", text, count=1, flags=re.MULTILINE)
-    assert changed != text
-    makefile.write_text(changed)
-    assert unbuilt(clean_tree) == ["build/seq/daysine_seq.vvp"]
+    assert unbuilt(clean_tree) == [missing]
