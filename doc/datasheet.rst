@@ -158,10 +158,12 @@ p2 ends, pins released          512.1  515.3  510.1
 
 With a 0.5 pF sampling capacitor on each pin, reset to vcm and
 acquiring for the last 100 ns before clk rises, the acquired levels at
-code 7 are within the figures of drive_window in section 5. The same
-capacitor acquiring late in p1, while the pins float, takes about a
-third off the level (32.6 to 32.7 %). Other acquisition windows have
-not been simulated.
+code 7 are within the figures of drive_window in section 5. A
+capacitor left at the opposite of the sample it takes draws twice the
+charge, and the odd steps acquired that way are within the figures of
+drive_window_opposite. The same capacitor acquiring late in p1, while
+the pins float, takes about a third off the level (32.6 to 32.7 %).
+Other acquisition windows have not been simulated.
 
 5. Electrical characteristics
 =============================
