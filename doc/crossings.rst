@@ -27,11 +27,11 @@ Run
 ====================  =============================================
 Item                  Value
 ====================  =============================================
-Date                  2026-12-23 08:57 UTC
-Commit                f866d1d
+Date                  2026-12-23 21:52 UTC
+Commit                71d3e24
 Machine               vm, AMD EPYC, 8 cores, Linux 6.18.44-fc-v5701
-Simulations at once   3
-CPU time of all runs  42.7 min
+Simulations at once   6
+CPU time of all runs  54.0 min
 ====================  =============================================
 
 The working tree was clean.
@@ -41,55 +41,55 @@ Each simulation ran one bench at one corner with one ngspice thread. The CPU tim
 ===============================  =======  ========
 Run                              CPU (s)  Wall (s)
 ===============================  =======  ========
-sinestep at ff_hot_low           156      163
-sinestep at ff_cold_high         188      212
-sinestep at ss_hot_high          139      141
-sinestep at ss_passives_low      181      213
-sinestep at ff_passives_high     153      179
-sinestep at vdda_low_vddd_high   180      188
-sinestep at vdda_high_vddd_low   150      150
-ampstage at ff_hot_low           80       80
-ampstage at ff_cold_high         104      104
-ampstage at ss_hot_high          81       81
-ampstage at ss_passives_low      86       86
-ampstage at ff_passives_high     79       78
-ampstage at vdda_low_vddd_high   83       83
-ampstage at vdda_high_vddd_low   80       80
+sinestep at ff_hot_low           178      178
+sinestep at ff_cold_high         217      217
+sinestep at ss_hot_high          176      176
+sinestep at ss_passives_low      199      200
+sinestep at ff_passives_high     192      192
+sinestep at vdda_low_vddd_high   216      216
+sinestep at vdda_high_vddd_low   201      201
+ampstage at ff_hot_low           95       95
+ampstage at ff_cold_high         121      121
+ampstage at ss_hot_high          101      101
+ampstage at ss_passives_low      106      106
+ampstage at ff_passives_high     99       99
+ampstage at vdda_low_vddd_high   97       97
+ampstage at vdda_high_vddd_low   84       84
 ota at ff_hot_low                6        6
 ota at ff_cold_high              7        7
 ota at ss_hot_high               7        7
 ota at ss_passives_low           8        8
 ota at ff_passives_high          7        7
-ota at vdda_low_vddd_high        8        7
-ota at vdda_high_vddd_low        7        7
+ota at vdda_low_vddd_high        8        8
+ota at vdda_high_vddd_low        8        8
 loop at ff_hot_low               4        4
 loop at ff_cold_high             5        5
 loop at ss_hot_high              4        4
-loop at ss_passives_low          7        6
-loop at ff_passives_high         4        4
+loop at ss_passives_low          7        7
+loop at ff_passives_high         5        4
 loop at vdda_low_vddd_high       6        6
 loop at vdda_high_vddd_low       4        4
-clkgen at ff_hot_low             24       24
+clkgen at ff_hot_low             26       26
 clkgen at ff_cold_high           27       27
-clkgen at ss_hot_high            22       22
-clkgen at ss_passives_low        24       24
-clkgen at ff_passives_high       23       23
-clkgen at vdda_low_vddd_high     24       24
-clkgen at vdda_high_vddd_low     22       21
-bias at ff_hot_low               9        9
-bias at ff_cold_high             9        9
-bias at ss_hot_high              9        9
-bias at ss_passives_low          9        9
-bias at ff_passives_high         9        9
-bias at vdda_low_vddd_high       9        9
-bias at vdda_high_vddd_low       10       9
-powerdown at ff_hot_low          67       66
-powerdown at ff_cold_high        78       77
-powerdown at ss_hot_high         71       71
-powerdown at ss_passives_low     71       71
-powerdown at ff_passives_high    72       71
-powerdown at vdda_low_vddd_high  73       72
-powerdown at vdda_high_vddd_low  72       72
+clkgen at ss_hot_high            26       25
+clkgen at ss_passives_low        29       29
+clkgen at ff_passives_high       27       27
+clkgen at vdda_low_vddd_high     31       31
+clkgen at vdda_high_vddd_low     27       27
+bias at ff_hot_low               10       10
+bias at ff_cold_high             10       10
+bias at ss_hot_high              11       10
+bias at ss_passives_low          12       12
+bias at ff_passives_high         11       11
+bias at vdda_low_vddd_high       13       13
+bias at vdda_high_vddd_low       13       12
+powerdown at ff_hot_low          110      109
+powerdown at ff_cold_high        127      127
+powerdown at ss_hot_high         110      110
+powerdown at ss_passives_low     114      114
+powerdown at ff_passives_high    121      120
+powerdown at vdda_low_vddd_high  119      119
+powerdown at vdda_high_vddd_low  95       94
 ===============================  =======  ========
 
 Results
@@ -102,18 +102,18 @@ Bench      Case                Row                        Figure           Value
 =========  ==================  =========================  ===============  ==============  ============  =============
 sinestep   ff_hot_low          sine_levels                level_error_pct  0.0918 % of FS  at most 0.5   met
 sinestep   ff_cold_high        sine_levels                level_error_pct  0.0944 % of FS  at most 0.5   met
-sinestep   ss_hot_high         sine_levels                level_error_pct  0.0962 % of FS  at most 0.5   met
+sinestep   ss_hot_high         sine_levels                level_error_pct  0.0961 % of FS  at most 0.5   met
 sinestep   ss_passives_low     sine_levels                level_error_pct  0.1691 % of FS  at most 0.5   met
 sinestep   ff_passives_high    sine_levels                level_error_pct  0.096 % of FS   at most 0.5   met
 sinestep   vdda_low_vddd_high  sine_levels                level_error_pct  0.1017 % of FS  at most 0.5   met
 sinestep   vdda_high_vddd_low  sine_levels                level_error_pct  0.0937 % of FS  at most 0.5   met
-ampstage   ff_hot_low          amplitude_codes            gain_error_pct   0.280604 %      at most 1     met
-ampstage   ff_cold_high        amplitude_codes            gain_error_pct   0.126356 %      at most 1     met
-ampstage   ss_hot_high         amplitude_codes            gain_error_pct   0.115187 %      at most 1     met
-ampstage   ss_passives_low     amplitude_codes            gain_error_pct   0.121995 %      at most 1     met
-ampstage   ff_passives_high    amplitude_codes            gain_error_pct   0.130681 %      at most 1     met
-ampstage   vdda_low_vddd_high  amplitude_codes            gain_error_pct   0.162997 %      at most 1     met
-ampstage   vdda_high_vddd_low  amplitude_codes            gain_error_pct   0.133853 %      at most 1     met
+ampstage   ff_hot_low          amplitude_codes            gain_error_pct   0.280599 %      at most 1     met
+ampstage   ff_cold_high        amplitude_codes            gain_error_pct   0.126824 %      at most 1     met
+ampstage   ss_hot_high         amplitude_codes            gain_error_pct   0.115199 %      at most 1     met
+ampstage   ss_passives_low     amplitude_codes            gain_error_pct   0.122197 %      at most 1     met
+ampstage   ff_passives_high    amplitude_codes            gain_error_pct   0.130698 %      at most 1     met
+ampstage   vdda_low_vddd_high  amplitude_codes            gain_error_pct   0.163026 %      at most 1     met
+ampstage   vdda_high_vddd_low  amplitude_codes            gain_error_pct   0.133872 %      at most 1     met
 ota        ff_hot_low          ota_gain                   gain_db          71.1583 dB      at least 66   met
 ota        ff_hot_low          ota_gain_swing             gain_swing_db    39.62785 dB     at least 60   missed
 ota        ff_cold_high        ota_gain                   gain_db          71.3816 dB      at least 66   met
@@ -177,18 +177,18 @@ bias       vdda_low_vddd_high  bias_startup               startup_us       1.822
 bias       vdda_low_vddd_high  bias_entry_overshoot       over_vdda_v      0.04499267 V    at most 0.1   met
 bias       vdda_high_vddd_low  bias_startup               startup_us       0.978593 us     at most 5     met
 bias       vdda_high_vddd_low  bias_entry_overshoot       over_vdda_v      0.06988257 V    at most 0.1   met
-powerdown  ff_hot_low          powerdown_current          idda_na          9.91013 nA      at most 200   met
-powerdown  ff_hot_low          powerdown_current_stretch  idda_na          9.91013 nA      at most 50    met (stretch)
-powerdown  ff_cold_high        powerdown_current          idda_na          0.815469 nA     at most 200   met
-powerdown  ff_cold_high        powerdown_current_stretch  idda_na          0.815469 nA     at most 50    met (stretch)
+powerdown  ff_hot_low          powerdown_current          idda_na          9.91015 nA      at most 200   met
+powerdown  ff_hot_low          powerdown_current_stretch  idda_na          9.91015 nA      at most 50    met (stretch)
+powerdown  ff_cold_high        powerdown_current          idda_na          0.815464 nA     at most 200   met
+powerdown  ff_cold_high        powerdown_current_stretch  idda_na          0.815464 nA     at most 50    met (stretch)
 powerdown  ss_hot_high         powerdown_current          idda_na          1.80397 nA      at most 200   met
 powerdown  ss_hot_high         powerdown_current_stretch  idda_na          1.80397 nA      at most 50    met (stretch)
-powerdown  ss_passives_low     powerdown_current          idda_na          0.601555 nA     at most 200   met
-powerdown  ss_passives_low     powerdown_current_stretch  idda_na          0.601555 nA     at most 50    met (stretch)
+powerdown  ss_passives_low     powerdown_current          idda_na          0.601562 nA     at most 200   met
+powerdown  ss_passives_low     powerdown_current_stretch  idda_na          0.601562 nA     at most 50    met (stretch)
 powerdown  ff_passives_high    powerdown_current          idda_na          12.6055 nA      at most 200   met
 powerdown  ff_passives_high    powerdown_current_stretch  idda_na          12.6055 nA      at most 50    met (stretch)
-powerdown  vdda_low_vddd_high  powerdown_current          idda_na          0.601355 nA     at most 200   met
-powerdown  vdda_low_vddd_high  powerdown_current_stretch  idda_na          0.601355 nA     at most 50    met (stretch)
-powerdown  vdda_high_vddd_low  powerdown_current          idda_na          12.6051 nA      at most 200   met
-powerdown  vdda_high_vddd_low  powerdown_current_stretch  idda_na          12.6051 nA      at most 50    met (stretch)
+powerdown  vdda_low_vddd_high  powerdown_current          idda_na          0.601353 nA     at most 200   met
+powerdown  vdda_low_vddd_high  powerdown_current_stretch  idda_na          0.601353 nA     at most 50    met (stretch)
+powerdown  vdda_high_vddd_low  powerdown_current          idda_na          12.5513 nA      at most 200   met
+powerdown  vdda_high_vddd_low  powerdown_current_stretch  idda_na          12.5513 nA      at most 50    met (stretch)
 =========  ==================  =========================  ===============  ==============  ============  =============
