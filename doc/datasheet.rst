@@ -169,7 +169,7 @@ Other acquisition windows have not been simulated.
 =============================
 
 The figures below come from `signoff run` of both configurations in
-.ci/run on a clean clone of commit f90bcd8 on 2026-12-23. Conditions
+.ci/run on a clean clone of commit 2a51822 on 2026-12-23. Conditions
 are code 7, references of 0.6 V differential through 1 kOhm, vcm at
 vdda / 2 and 1 pF on each pin. The corners are tt (1.8 V, 27 C), slow
 (ss, 1.7 V, -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and
@@ -183,13 +183,13 @@ The figures at each corner are listed in the following table.
 =================================================  ======================  ================  ================  ======  ============
 Figure                                             Limit                   View              tt                slow    fast
 =================================================  ======================  ================  ================  ======  ============
-Sine-step stage level error (sine_levels)          <= 0.5 % of FS          extracted         0.0939            0.1021  0.0936
-Same, 5 mismatch samples (sine_levels_mismatch)    <= 0.5 % of FS          extracted         0.0914 to 0.0986
+Sine-step stage level error (sine_levels)          <= 0.5 % of FS          extracted         0.0938            0.1021  0.0937
+Same, 5 mismatch samples (sine_levels_mismatch)    <= 0.5 % of FS          extracted         0.0914 to 0.0987
 Amplitude code gain error (amplitude_codes)        <= 1 %                  schematic         0.124             0.163   0.134
 Same, 5 mismatch samples                           <= 1 %                  schematic         0.108 to 0.139
-Macro level error, code 7 (function_typical)       <= 0.5 % of FS          extracted stage   0.0885            0.0550  0.0865
+Macro level error, code 7 (function_typical)       <= 0.5 % of FS          extracted stage   0.0886            0.0551  0.0865
 Fundamental, peak differential (function_corners)  1.164 to 1.236 V        extracted stage   1.2049            1.2049  1.2046
-Output rest error (rest_at_common_mode)            <= 10 mV                extracted stage   7.71              8.14    7.43
+Output rest error (rest_at_common_mode)            <= 10 mV                extracted stage   3.69              4.60    3.41
 Wake time (wake_time)                              <= 40 us                extracted stage   31.26             31.26   31.26
 Running power, both supplies (running_power)       <= 180 uW               extracted stage   159.8             105.8   230.7
 Power-down current of vdda, vddd 1.7 and 1.9 V     <= 200 nA (50 stretch)  extracted stage                             12.61, 12.55
@@ -198,20 +198,22 @@ Phase margin, amplitude stage                      >= 60 deg               schem
 Phase margin, common mode, worst                   >= 45 deg               schematic         81.6              81.4    82.7
 Bias start-up after pd release                     <= 5 us                 schematic         1.33              1.82    0.98
 Harmonics 2 to 7, worst of 32 draws (harmonics)    >= 50 dB (60 stretch)   model             64.64             64.68   64.61
-SNR, DC to 500 kHz, estimate (snr)                 >= 64 dB                model             62.27 miss        63.83   60.97 miss
+SNR, DC to 500 kHz, estimate (snr)                 >= 64 dB                model             60.98 miss        61.36 miss  59.84 miss
 Model against extracted levels (model_agreement)   <= 0.1 % of FS          model, extracted  0.0159            0.0819  0.0217
-Sequencer bench mismatches (sequencer_bench)       0                       RTL and gates     0
-Unknown outputs after reset (sequencer_reset)      0                       RTL and gates     0
+Sequencer bench mismatches (sequencer_bench)       0                       RTL and routed    0
+Unknown outputs after reset (sequencer_reset)      0                       RTL and routed    0
 Routing violations (sequencer_routed)              0                       routed            0
-Worst slack, 5 % derate (sequencer_slack)          >= 0 ns                 routed            0.106
+Worst slack, 5 % derate (sequencer_slack)          >= 0 ns                 routed            0.107
+Netlists not proven equivalent (project)           0                       routed            0
 OTA gain at vcm (project)                          >= 66 dB                schematic         72.2              71.9    71.8
 OTA gain at 0.3 and 0.6 V a side (project)         >= 60 dB                schematic         62.0              63.4    60.2
 Clock non-overlap (project)                        >= 3 ns                 schematic         7.20              8.00    6.56
 Clock advance of p1a, p2a (project)                >= 1.5 ns               schematic         10.29             12.66   8.62
 Harmonics 2 to 7 of the macro levels (project)     >= 50 dB                extracted stage   65.0              74.0    64.9
-Flat output between equal levels (project)         <= 0.5 % of FS          extracted stage   0.361             0.260   0.439
+Flat output between equal levels (project)         <= 0.5 % of FS          extracted stage   0.360             0.259   0.438
 Bias node above vdda at pd entry (project)         <= 0.1 V                schematic         0.056             0.043   0.070
-ADC acquisition in the drive window (project)      <= 1 %                  schematic         0.125             0.216   0.126
+ADC acquisition in the drive window (project)      <= 1 %                  schematic         0.124             0.217   0.125
+Same, from the opposite sample (project)           <= 1 %                  schematic         0.188             0.361   0.158
 =================================================  ======================  ================  ================  ======  ============
 
 The five mismatch samples of the stage rows run at the typical corner.
@@ -270,33 +272,46 @@ model treats like any other step.
 
 The noise is an estimate. ngspice has no periodic noise analysis, so
 the model adds the kT/C of every sampling and reset event at the
-corner's temperature to the OTA noise from .noise, each shaped by its
-closed-loop bandwidth, and keeps the share of the held samples that
-lies from DC to 500 kHz (77.4 %). The OTA noise is integrated from
-10 Hz. The following table gives each term at the output, averaged
-over the 16 steps, before that share, from the model bench in the run
-of section 5.
+corner's temperature to the OTA noise from a closed-loop .noise of
+each OTA in each of its connections, with the switches and capacitors
+of the stage in their static state. The terms of one OTA that reach a
+level through two phases are added in amplitude through their complex
+transfers: the reset and the transfer sample of OTA1, 500 ns apart,
+and the amplify and the hold sample of OTA2. The OTA noise is
+integrated from 10 Hz to 1 GHz.
+
+The monitor ADC takes one sample a step in the drive window, so each
+sample carries the whole variance of every term, and DC to 500 kHz is
+the whole band at 1 MS/s. The sampled reading sets the SNR against the
+sine fitted through the 16 levels. The held reading keeps the share of
+the held waveform from DC to 500 kHz (77.4 %) against the fundamental
+of the held output, and the row takes the worse of the two. The
+following table gives each term of a sample at the output, averaged
+over the 16 steps, from the model bench in the run of section 5.
 
 ==========================  =========  =========  =========
 Term (uV rms)               tt         slow       fast
 ==========================  =========  =========  =========
 summing node reset          129        105        154
 reference sampling          83         68         97
-OTA1 with its autozero      466        388        544
+OTA1 with its autozero      587        579        677
 CS sampling                 111        92         129
 CF2 reset                   84         69         98
-OTA2 while amplifying       397        335        464
 CH sampling                 84         69         98
-OTA2 while holding          354        296        400
-in band, all terms          652        545        757
-SNR at 1.2048 V peak        62.3 dB    63.8 dB    61.0 dB
+OTA2 amplifying, holding    429        403        475
+all terms                   761        729        868
+SNR, sampled                60.98 dB   61.36 dB   59.84 dB
+SNR, held                   62.04 dB   62.42 dB   60.90 dB
 ==========================  =========  =========  =========
 
 The SNR misses 64 dB at every corner.
 
 The OTA terms dominate. Most of the OTA noise comes from the diodes
-of its recycling current mirrors, and the autozero of stage 1 doubles
-its white part (failure note 47).
+of the recycling current mirrors, which multiply their noise current
+by four, and the autozero of stage 1 leaves the white part of its
+reset and transfer samples uncorrelated (failure notes 47 and 52). The
+OTA1 term grows with the noise gain of each step, so the peak steps
+are the noisiest.
 
 8. Power-down
 =============
@@ -366,11 +381,11 @@ in the run of section 5.
 The following figures miss their limit and stay on the pending list,
 each with its failure note.
 
-* snr, the noise estimate of section 7, at every corner (failure note
-  47).
+* snr, the noise estimate of section 7 as the ADC samples the output,
+  at every corner (failure notes 47 and 52).
 * ota_gain_swing of the project at the crossing of the fast process at
   85 C with vdda 1.7 V, 39.6 dB against 60 dB, run outside CI
   (doc/crossings.rst, failure note 44).
 * sine_levels_mismatch at the slow corner, one of five samples at
   0.501 % of FS against 0.5 %, run outside CI (failure note 45).
-* The CPU budget of the benches (failure note 46).
+* The CPU budget of the benches and of CI (failure note 46).

@@ -89,7 +89,7 @@ clamped to vcm.
 ## 4. Results
 
 The figures below come from the `signoff run` of both configurations
-in .ci/run on a clean clone of commit f90bcd8 on 2026-12-23, on one
+in .ci/run on a clean clone of commit 2a51822 on 2026-12-23, on one
 machine with eight cores. The datasheet, doc/datasheet.rst, gives the
 same figures with the timing, noise and spectrum behind them. The
 sine-step stage is simulated from its extracted layout in every bench
@@ -103,14 +103,14 @@ limits are the specification's.
 
 | Row | Limit | View | tt | slow | fast |
 |---|---|---|---|---|---|
-| sine_levels (% of FS) | at most 0.5 | extracted | 0.0939 | 0.1021 | 0.0936 |
-| sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | extracted | 0.0914 to 0.0986 | | |
-| amplitude_codes (%) | at most 1 | schematic | 0.1237 | 0.1631 | 0.1339 |
-| amplitude_codes_mismatch, 5 samples (%) | at most 1 | schematic | 0.1078 to 0.1388 | | |
-| function_typical (% of FS) | at most 0.5 | extracted stage | 0.0885 | | |
-| chip level error, every corner (% of FS) | information | extracted stage | 0.0885 | 0.0550 | 0.0865 |
+| sine_levels (% of FS) | at most 0.5 | extracted | 0.0938 | 0.1021 | 0.0937 |
+| sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | extracted | 0.0914 to 0.0987 | | |
+| amplitude_codes (%) | at most 1 | schematic | 0.1236 | 0.1630 | 0.1339 |
+| amplitude_codes_mismatch, 5 samples (%) | at most 1 | schematic | 0.1077 to 0.1387 | | |
+| function_typical (% of FS) | at most 0.5 | extracted stage | 0.0886 | | |
+| chip level error, every corner (% of FS) | information | extracted stage | 0.0886 | 0.0551 | 0.0865 |
 | function_corners (V) | 1.164 to 1.236 | extracted stage | 1.2049 | 1.2049 | 1.2046 |
-| rest_at_common_mode (mV) | at most 10 | extracted stage | 7.72 | 8.14 | 7.43 |
+| rest_at_common_mode (mV) | at most 10 | extracted stage | 3.69 | 4.60 | 3.41 |
 | wake_time (us) | at most 40 | extracted stage | 31.26 | 31.26 | 31.26 |
 | running_power (uW) | at most 180 | extracted stage | 159.8 | | |
 | powerdown_current, vddd 1.7 and 1.9 V (nA) | at most 200 | extracted stage | | | 12.6 |
@@ -120,10 +120,10 @@ limits are the specification's.
 | stability_common_mode (deg) | at least 45 | schematic | 81.6 | 81.4 | 82.7 |
 | bias_startup, release and supply ramp (us) | at most 5 | schematic | 1.33, 0 | 1.82, 0 | 0.98, 0 |
 | harmonics, worst of 32 draws (dB) | at least 50 (60 stretch) | model | 64.64 | 64.68 | 64.61 |
-| snr, DC to 500 kHz, estimate (dB) | at least 64 | model | 62.27 (miss) | 63.83 (miss) | 60.97 (miss) |
+| snr, DC to 500 kHz, estimate, worse of sampled and held (dB) | at least 64 | model | 60.98 (miss) | 61.36 (miss) | 59.84 (miss) |
 | model_agreement (% of FS) | at most 0.1 | model, extracted | 0.0159 | 0.0819 | 0.0217 |
-| sequencer_bench, sequencer_reset | 0, 0 | RTL and gates | 0, 0 | | |
-| sequencer_routed, sequencer_slack | 0, at least 0 ns | routed | 0, 0.106 ns | | |
+| sequencer_bench, sequencer_reset | 0, 0 | RTL and routed gates | 0, 0 | | |
+| sequencer_routed, sequencer_slack | 0, at least 0 ns | routed | 0, 0.107 ns | | |
 
 The drawn stage's own configuration, signoff/daysine_sinestep.toml,
 gave SIGNOFF PASS in the same run. It is judged by the rows in the
@@ -146,10 +146,12 @@ the same run.
 | ota_gain_swing (dB) | at least 60 | schematic | 62.0 | 63.4 | 60.2 |
 | clock_gap (ns) | at least 3 | schematic | 7.20 | 8.00 | 6.56 |
 | clock_advance (ns) | at least 1.5 | schematic | 10.29 | 12.66 | 8.62 |
-| chip_harmonics, harmonics 2 to 7 of the chip levels (dB) | at least 50 | extracted stage | 65.0 | 73.9 | 64.9 |
-| flat_output (% of FS) | at most 0.5 | extracted stage | 0.362 | 0.260 | 0.439 |
+| chip_harmonics, harmonics 2 to 7 of the chip levels (dB) | at least 50 | extracted stage | 65.0 | 74.0 | 64.9 |
+| flat_output (% of FS) | at most 0.5 | extracted stage | 0.360 | 0.259 | 0.438 |
 | bias_entry_overshoot (V) | at most 0.1 | schematic | 0.056 | 0.043 | 0.070 |
-| drive_window, ADC acquisition in the last 100 ns of p2 (%) | at most 1 | schematic | 0.125 | 0.216 | 0.126 |
+| drive_window, ADC acquisition in the last 100 ns of p2 (%) | at most 1 | schematic | 0.124 | 0.217 | 0.125 |
+| drive_window_opposite, the same from the opposite sample (%) | at most 1 | schematic | 0.188 | 0.361 | 0.158 |
+| sequencer_equivalence, netlists not proven equivalent | 0 | synthesised and routed | 0 | | |
 
 Each planted fault is a patch in tests/faults that `signoff run`
 applies to a copy of the project. All four were caught in the same run,
@@ -182,16 +184,19 @@ Some runs fall outside CI and are recorded with their commit:
   the extracted sinestep bench gave 0.102 % of FS nominal and 0.063 to
   0.501 % over the samples, so one sample misses 0.5 % (failure note
   45, on the pending list). The ampstage bench gave 0.163 % nominal and
-  0.138 to 0.320 % over its samples at commit 6335f62, which has the
-  same netlists.
+  0.138 to 0.320 % over its samples at commit 6335f62, before the pin
+  clamp was widened. Neither was rerun since.
 * `make crossings` runs each block bench at the specification's
   crossings of supply, temperature, passives and unequal supplies and
-  writes doc/crossings.rst. One project row misses there, ota_gain_swing
-  at ff, 85 C and 1.7 V (failure note 44, on the pending list).
+  writes doc/crossings.rst. Its last run, at commit 71d3e24 with six
+  simulations at once, took 10 min of wall time and 54.0 CPU-min. One
+  project row misses there, ota_gain_swing at ff, 85 C and 1.7 V
+  (failure note 44, on the pending list).
 * `make release` runs the chip bench with pd released in the clk high
   phase and 2 ns before and after a rising edge, and writes
-  doc/release_phases.rst. Every release meets every row, with ready 15.5
-  to 16.5 us after the release.
+  doc/release_phases.rst. In its run at commit f866d1d every release
+  met every row, with ready 15.5 to 16.5 us after the release. It was
+  not rerun after the vcm decoupling and the pin clamp changed.
 
 ### 4.1 Layout
 
@@ -365,11 +370,18 @@ netlists not proven equivalent. One run took 79 s of user time and
 70 s of wall time through `signoff sim signoff/daysine.toml seqflow`
 on 2026-12-23 at commit 8897efe.
 
-The whole CI (.ci/run on a clean clone, with `make test` and its
-`signoff run` of both configurations) took 39.0 min of wall time and
-163.5 CPU-min on eight cores on 2026-12-23, at commit f90bcd8, on the
-machine that ran the benches' time column above for commit 26f7976 at
-26.6 min and 109.7 CPU-min an hour earlier. The two trees differ in
+The whole CI (.ci/run on a clean clone with an empty HOME, with `make
+test` and its `signoff run` of both configurations) took 32.2 min of
+wall time and 141.9 CPU-min (8,395 s user and 116 s system, by
+/usr/bin/time) on eight cores on 2026-12-23, at commit 2a51822. The
+sign-off rows of daysine.toml took 18.3 min, its planted faults
+9.7 min and the drawn stage's configuration about 4 min, and the three
+chip runs took 11.7 to 13.2 min each, the longest path. Both the wall
+time and the CPU miss the 30 min and 120 CPU-min aimed at, and stay on
+the pending list. Earlier on the same day the CI took 39.0 min and
+163.5 CPU-min at commit f90bcd8, and 26.6 min and 109.7 CPU-min at
+commit 26f7976, on the machine that ran the benches' time column
+above. The two trees differ in
 the model's OTA input capacitance alone, and every run of the later
 one took about half as long again (chip 14.5 to 16.2 min, sinestep 5.0
 to 6.0 min, model 6.4 to 7.7 min), so the machine ran slow, as failure
