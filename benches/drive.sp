@@ -30,7 +30,7 @@ Xgen  clka 0 p1 p1b p1a p1ab p2 p2b p2a p2ab vdda 0 daysine_clkgen
 * ------------------------------------------------------------------
 * Staircase in place of stage 1
 * ------------------------------------------------------------------
-* One sine period in step order, led in by step 15, so that each pin
+* Two sine periods in step order, led in by step 15, so that each pin
 * makes the steps it makes in the macro. Each level stands through p2
 * and returns to vcm early in p1, with the edges and 500 Ohm of the
 * ampstage bench.
@@ -50,7 +50,24 @@ Vsp   psrc cmsrc pwl(0 0
 + 13.51u 0 13.53u {-h3} 14.03u {-h3} 14.05u 0
 + 14.51u 0 14.53u {-h3} 15.03u {-h3} 15.05u 0
 + 15.51u 0 15.53u {-h2} 16.03u {-h2} 16.05u 0
-+ 16.51u 0 16.53u {-h1} 17.03u {-h1} 17.05u 0)
++ 16.51u 0 16.53u {-h1} 17.03u {-h1} 17.05u 0
++ 17.51u 0 17.53u {-h0} 18.03u {-h0} 18.05u 0
++ 18.51u 0 18.53u {h0}  19.03u {h0}  19.05u 0
++ 19.51u 0 19.53u {h1}  20.03u {h1}  20.05u 0
++ 20.51u 0 20.53u {h2}  21.03u {h2}  21.05u 0
++ 21.51u 0 21.53u {h3}  22.03u {h3}  22.05u 0
++ 22.51u 0 22.53u {h3}  23.03u {h3}  23.05u 0
++ 23.51u 0 23.53u {h2}  24.03u {h2}  24.05u 0
++ 24.51u 0 24.53u {h1}  25.03u {h1}  25.05u 0
++ 25.51u 0 25.53u {h0}  26.03u {h0}  26.05u 0
++ 26.51u 0 26.53u {-h0} 27.03u {-h0} 27.05u 0
++ 27.51u 0 27.53u {-h1} 28.03u {-h1} 28.05u 0
++ 28.51u 0 28.53u {-h2} 29.03u {-h2} 29.05u 0
++ 29.51u 0 29.53u {-h3} 30.03u {-h3} 30.05u 0
++ 30.51u 0 30.53u {-h3} 31.03u {-h3} 31.05u 0
++ 31.51u 0 31.53u {-h2} 32.03u {-h2} 32.05u 0
++ 32.51u 0 32.53u {-h1} 33.03u {-h1} 33.05u 0
++ 33.51u 0 33.53u {-h0} 34.03u {-h0} 34.05u 0)
 Vsn   nsrc cmsrc pwl(0 0
 +  1.51u 0  1.53u {h0}   2.03u {h0}   2.05u 0
 +  2.51u 0  2.53u {-h0}  3.03u {-h0}  3.05u 0
@@ -67,7 +84,24 @@ Vsn   nsrc cmsrc pwl(0 0
 + 13.51u 0 13.53u {h3}  14.03u {h3}  14.05u 0
 + 14.51u 0 14.53u {h3}  15.03u {h3}  15.05u 0
 + 15.51u 0 15.53u {h2}  16.03u {h2}  16.05u 0
-+ 16.51u 0 16.53u {h1}  17.03u {h1}  17.05u 0)
++ 16.51u 0 16.53u {h1}  17.03u {h1}  17.05u 0
++ 17.51u 0 17.53u {h0}  18.03u {h0}  18.05u 0
++ 18.51u 0 18.53u {-h0} 19.03u {-h0} 19.05u 0
++ 19.51u 0 19.53u {-h1} 20.03u {-h1} 20.05u 0
++ 20.51u 0 20.53u {-h2} 21.03u {-h2} 21.05u 0
++ 21.51u 0 21.53u {-h3} 22.03u {-h3} 22.05u 0
++ 22.51u 0 22.53u {-h3} 23.03u {-h3} 23.05u 0
++ 23.51u 0 23.53u {-h2} 24.03u {-h2} 24.05u 0
++ 24.51u 0 24.53u {-h1} 25.03u {-h1} 25.05u 0
++ 25.51u 0 25.53u {-h0} 26.03u {-h0} 26.05u 0
++ 26.51u 0 26.53u {h0}  27.03u {h0}  27.05u 0
++ 27.51u 0 27.53u {h1}  28.03u {h1}  28.05u 0
++ 28.51u 0 28.53u {h2}  29.03u {h2}  29.05u 0
++ 29.51u 0 29.53u {h3}  30.03u {h3}  30.05u 0
++ 30.51u 0 30.53u {h3}  31.03u {h3}  31.05u 0
++ 31.51u 0 31.53u {h2}  32.03u {h2}  32.05u 0
++ 32.51u 0 32.53u {h1}  33.03u {h1}  33.05u 0
++ 33.51u 0 33.53u {h0}  34.03u {h0}  34.05u 0)
 Rv1p  psrc v1p 500
 Rv1n  nsrc v1n 500
 
@@ -131,14 +165,18 @@ Can   adcn 0 0.5p
 
 * A second pair acquires the odd steps in the last 100 ns of p2, each
 * time from the opposite of the sample it takes, as an ADC may leave
-* it. It draws twice the charge of a capacitor reset to vcm.
-.param o1={1.75*h1} o3={1.75*h3} o5={1.75*h2} o7={1.75*h0}
+* it. It draws twice the charge of a capacitor reset to vcm. In the
+* second period it starts from the opposite peak instead, as another
+* channel of the ADC may leave it.
+.param o1={1.75*h1} o3={1.75*h3} o5={1.75*h2} o7={1.75*h0} peak={1.75*h3}
 Vop   opp  cmsrc pwl(0 {-o1}
 +  5.5u {-o1}  5.52u {-o3}   7.5u {-o3}   7.52u {-o5}   9.5u {-o5}   9.52u {-o7}
-+ 11.5u {-o7} 11.52u {o1}   13.5u {o1}   13.52u {o3}   15.5u {o3}   15.52u {o5})
++ 11.5u {-o7} 11.52u {o1}   13.5u {o1}   13.52u {o3}   15.5u {o3}   15.52u {o5}
++ 17.5u {o5}  17.52u {-peak} 27.5u {-peak} 27.52u {peak})
 Von   opn  cmsrc pwl(0 {o1}
 +  5.5u {o1}   5.52u {o3}    7.5u {o3}    7.52u {o5}    9.5u {o5}    9.52u {o7}
-+ 11.5u {o7}  11.52u {-o1}  13.5u {-o1}  13.52u {-o3}  15.5u {-o3}  15.52u {-o5})
++ 11.5u {o7}  11.52u {-o1}  13.5u {-o1}  13.52u {-o3}  15.5u {-o3}  15.52u {-o5}
++ 17.5u {-o5} 17.52u {peak}  27.5u {peak}  27.52u {-peak})
 Vaqo  aqo  0     pulse(0 1 4.9u  2n 2n 98n  2u)
 Vrso  rso  0     pulse(0 1 4.52u 2n 2n 366n 2u)
 Sop   outp adcop aqo 0 adcsw
@@ -205,6 +243,22 @@ Con   adcon 0 0.5p
 .meas tran in13   find par('v(v1p)-v(v1n)')   at=15.98u
 .meas tran pov13  find par('v(adcop)-v(adcon)') at=17.01u
 
+* odd steps of the second period from the opposite peak
+.meas tran ik1    find par('v(v1p)-v(v1n)')   at=19.98u
+.meas tran pok1   find par('v(adcop)-v(adcon)') at=21.01u
+.meas tran ik3    find par('v(v1p)-v(v1n)')   at=21.98u
+.meas tran pok3   find par('v(adcop)-v(adcon)') at=23.01u
+.meas tran ik5    find par('v(v1p)-v(v1n)')   at=23.98u
+.meas tran pok5   find par('v(adcop)-v(adcon)') at=25.01u
+.meas tran ik7    find par('v(v1p)-v(v1n)')   at=25.98u
+.meas tran pok7   find par('v(adcop)-v(adcon)') at=27.01u
+.meas tran ik9    find par('v(v1p)-v(v1n)')   at=27.98u
+.meas tran pok9   find par('v(adcop)-v(adcon)') at=29.01u
+.meas tran ik11   find par('v(v1p)-v(v1n)')   at=29.98u
+.meas tran pok11  find par('v(adcop)-v(adcon)') at=31.01u
+.meas tran ik13   find par('v(v1p)-v(v1n)')   at=31.98u
+.meas tran pok13  find par('v(adcop)-v(adcon)') at=33.01u
+
 * errors against G/4 = 1.75 times the input, %
 .meas tran e2_0   param='100*abs(p2v0/(1.75*in0)-1)'
 .meas tran e2_2   param='100*abs(p2v2/(1.75*in2)-1)'
@@ -231,6 +285,14 @@ Con   adcon 0 0.5p
 .meas tran eo_11  param='100*abs(pov11/(1.75*in11)-1)'
 .meas tran eo_13  param='100*abs(pov13/(1.75*in13)-1)'
 
+.meas tran ek_1   param='100*abs(pok1/(1.75*ik1)-1)'
+.meas tran ek_3   param='100*abs(pok3/(1.75*ik3)-1)'
+.meas tran ek_5   param='100*abs(pok5/(1.75*ik5)-1)'
+.meas tran ek_7   param='100*abs(pok7/(1.75*ik7)-1)'
+.meas tran ek_9   param='100*abs(pok9/(1.75*ik9)-1)'
+.meas tran ek_11  param='100*abs(pok11/(1.75*ik11)-1)'
+.meas tran ek_13  param='100*abs(pok13/(1.75*ik13)-1)'
+
 * pin without the ADC against G/4, %
 .meas tran eu_0   param='100*abs(pin0/(1.75*in0)-1)'
 .meas tran eu_2   param='100*abs(pin2/(1.75*in2)-1)'
@@ -243,6 +305,7 @@ Con   adcon 0 0.5p
 
 .meas tran acquire_error_pct param='max(max(max(e2_0,e2_2),max(e2_4,e2_6)),max(max(e2_8,e2_10),max(e2_12,e2_14)))'
 .meas tran acquire_opposite_error_pct param='max(max(max(eo_1,eo_3),max(eo_5,eo_7)),max(max(eo_9,eo_11),eo_13))'
+.meas tran acquire_peak_error_pct param='max(max(max(ek_1,ek_3),max(ek_5,ek_7)),max(max(ek_9,ek_11),ek_13))'
 .meas tran acquire_p1_error_pct param='max(max(max(e1_0,e1_2),max(e1_4,e1_6)),max(max(e1_8,e1_10),max(e1_12,e1_14)))'
 
 * ------------------------------------------------------------------
@@ -263,7 +326,7 @@ Con   adcon 0 0.5p
 set num_threads=1
 * KLU solver, same figures as the default at less CPU
 option klu
-tran 5n 18.6u
+tran 5n 34.6u
 quit
 .endc
 .end

@@ -28,9 +28,11 @@ XBIAS  ib1    ib2 pda pdab vdda 0 daysine_bias
 * ------------------------------------------------------------------
 * Phases, select and code
 * ------------------------------------------------------------------
-* The phase sources start in p1 and are altered to p2. The selects
-* start at step 0 and are altered for steps 1 to 3, which the later
-* steps repeat. The polarity only moves the references.
+* .noise and .ac need a static state, so the phases, selects and code
+* sit at the rails that the clock path and the shifters give them. The
+* phase sources start in p1 and are altered to p2. The selects start
+* at step 0 and are altered for steps 1 to 3, which the later steps
+* repeat. The polarity only moves the references.
 vp1    p1     0  {vdd}
 vp1b   p1b    0  0
 vp1a   p1a    0  {vdd}

@@ -161,7 +161,9 @@ acquiring for the last 100 ns before clk rises, the acquired levels at
 code 7 are within the figures of drive_window in section 5. A
 capacitor left at the opposite of the sample it takes draws twice the
 charge, and the odd steps acquired that way are within the figures of
-drive_window_opposite. The same capacitor acquiring late in p1, while
+drive_window_opposite. A capacitor left at the opposite peak, as
+another channel of the ADC may leave it, misses 1 % at the slow corner
+at the smallest level (drive_window_peak in section 5). The same capacitor acquiring late in p1, while
 the pins float, takes about a third off the level (32.6 to 32.7 %).
 Other acquisition windows have not been simulated.
 
@@ -214,6 +216,7 @@ Flat output between equal levels (project)         <= 0.5 % of FS          extra
 Bias node above vdda at pd entry (project)         <= 0.1 V                schematic         0.056             0.043   0.070
 ADC acquisition in the drive window (project)      <= 1 %                  schematic         0.124             0.217   0.125
 Same, from the opposite sample (project)           <= 1 %                  schematic         0.188             0.361   0.158
+Same, from the opposite peak (project)             <= 1 %                  schematic         0.217             1.343 miss  0.158
 =================================================  ======================  ================  ================  ======  ============
 
 The five mismatch samples of the stage rows run at the typical corner.
@@ -388,4 +391,6 @@ each with its failure note.
   (doc/crossings.rst, failure note 44).
 * sine_levels_mismatch at the slow corner, one of five samples at
   0.501 % of FS against 0.5 %, run outside CI (failure note 45).
+* drive_window_peak of the project at the slow corner, 1.343 %
+  against 1 % (failure note 56).
 * The CPU budget of the benches and of CI (failure note 46).

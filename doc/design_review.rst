@@ -336,9 +336,10 @@ following table.
      - minor
      - The datasheet gives a lag of one clock period and the centroid
        distance of each group. The drive bench acquires the odd steps
-       from the opposite of each sample.
-     - drive bench (drive_window_opposite); datasheet, sections 4.1
-       and 9
+       from the opposite of each sample, and in a second period from
+       the opposite peak, which misses 1 % at slow (failure note 56).
+     - drive bench (drive_window_opposite, drive_window_peak);
+       datasheet, sections 4.1 and 9
    * - D9
      - rest_at_common_mode was 7.4 to 8.1 mV against 10 mV, set by a
        2 ns dip of vcm at the first transfer after wake.

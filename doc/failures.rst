@@ -717,3 +717,21 @@ load-gate refresh were run at slow on copies, and none removed the
 error at both small and large codes. The amplitude stage keeps the
 recycling OTA until the cause is found, and the two-stage OTA2 stays on
 the pending list.
+
+56. Acquisition from the opposite peak at slow
+==============================================
+
+The drive bench's acquisition from a charged ADC capacitor was first
+written with the capacitor left at the opposite peak of the output,
+and at the slow corner (`signoff sim`, 2026-12-23, from commit 3a12521)
+it gave 1.33 % against 1 % at step 7, the smallest level. The case
+was then replaced by the opposite of each sample, which the design
+review asked for and which is met. A failing case must stay in, so
+the bench now runs a second period in which the same capacitor pair
+starts from the opposite peak, with the row drive_window_peak. At slow
+(`signoff sim` on the netlists of commit 2a51822) step 7 comes out
+3.2 mV short, 1.34 %, and the other odd steps 0.30 to 0.49 %, against
+0.22 and 0.16 % worst at tt and fast. The 0.5 pF capacitor at
+-0.59 V a side pulls a pin at +0.12 V down by about 0.24 V, and
+OTA2 has not restored it by the end of the 100 ns window at slow.
+No change has been run yet, and the row stays on the pending list.

@@ -14,8 +14,8 @@ XMB1   vbp   ibias vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.2
 XMP0   vbp   vbp   vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58              $ PMOS unit, 0.6 uA at tt
 
 * control-voltage replica, one load unit as a diode
-XMB2   vrep  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMRP   vrep  vrep  vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMB2   vrep  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58          $ same current as XMB1
+XMRP   vrep  vrep  vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58          $ one load unit as a diode
 
 * First-stage common mode. Without a load of its own for the common mode,
 * the first stage turns the tail's output conductance into a positive
@@ -60,14 +60,14 @@ XMLCP  outp  vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.1
 XMLCN  outn  vctl  vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58   mult=8 m=8
 
 * class-AB coupling, about half of each step on xp reaches gp
-XCGP   xp    gp    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCGP   xp    gp    sky130_fd_pr__cap_mim_m3_1 w=14 l=14                                                                  $ about 0.4 pF, large against the load gate and its refresh unit
 XCGN   xn    gn    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Load gate bias. A unit capacitor to vss takes vbp in p1 and shares it
 * with gp in p2, which pulls the mean of gp to vbp with a time constant of
 * about 15 us. It leaves xp alone, because charge steps on the Miller node
 * would reach the output.
-XCRP   rpg   vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCRP   rpg   vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                                    $ one Cu1, a small step on gp each period
 XCRN   rng   vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XRP1   rpg   p1    vbp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XRP2   rpg   p2    gp    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -75,9 +75,9 @@ XRN1   rng   p1    vbp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1
 XRN2   rng   p2    gn    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * Miller capacitors with nulling resistors
-XRZP   xp    zcp   vss  sky130_fd_pr__res_high_po w=0.35 l=7
+XRZP   xp    zcp   vss  sky130_fd_pr__res_high_po w=0.35 l=7                                                             $ 20 squares, the Miller zero moved off the right half-plane
 XRZN   xn    zcn   vss  sky130_fd_pr__res_high_po w=0.35 l=7
-XCCP   zcp   outp  sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCCP   zcp   outp  sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                                                  $ about 1.2 pF, sets the unity-gain frequency with the pair
 XCCN   zcn   outn  sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * ------------------------------------------------------------------
