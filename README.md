@@ -89,7 +89,7 @@ clamped to vcm.
 ## 4. Results
 
 The figures below come from the `signoff run` of both configurations
-in .ci/run on a clean clone of commit 2a51822 on 2026-12-23, on one
+in .ci/run on a clean clone of commit 6810b97 on 2026-12-23, on one
 machine with eight cores. The datasheet, doc/datasheet.rst, gives the
 same figures with the timing, noise and spectrum behind them. The
 sine-step stage is simulated from its extracted layout in every bench
@@ -372,14 +372,17 @@ netlists not proven equivalent. One run took 79 s of user time and
 on 2026-12-23 at commit 8897efe.
 
 The whole CI (.ci/run on a clean clone with an empty HOME, with `make
-test` and its `signoff run` of both configurations) took 32.2 min of
-wall time and 141.9 CPU-min (8,395 s user and 116 s system, by
-/usr/bin/time) on eight cores on 2026-12-23, at commit 2a51822. The
-sign-off rows of daysine.toml took 18.3 min, its planted faults
-9.7 min and the drawn stage's configuration about 4 min, and the three
-chip runs took 11.7 to 13.2 min each, the longest path. Both the wall
-time and the CPU miss the 30 min and 120 CPU-min aimed at, and stay on
-the pending list. Earlier on the same day the CI took 39.0 min and
+test` and its `signoff run` of both configurations) took 28.0 min of
+wall time and 129.9 CPU-min (7,696 s user and 100 s system, by
+/usr/bin/time) on eight cores on 2026-12-23, at commit 6810b97. The
+sign-off rows of daysine.toml took 15.8 min, its planted faults
+8.8 min and the drawn stage's configuration about 3.3 min, and the
+three chip runs took 10.1 to 10.8 min each, the longest path. The
+wall time meets the 30 min aimed at and the CPU misses the 120 CPU-min,
+which stays on the pending list. An hour earlier the same machine ran
+the CI of commit 2a51822, without the drive bench's second period, in
+32.2 min and 141.9 CPU-min, so its speed varies by about a tenth
+between runs. Earlier on the same day the CI took 39.0 min and
 163.5 CPU-min at commit f90bcd8, and 26.6 min and 109.7 CPU-min at
 commit 26f7976, on the machine that ran the benches' time column
 above. The two trees differ in
@@ -394,13 +397,12 @@ their run times, against 92.2 CPU-min for the whole run at commit
 5203377 before them.
 
 The benches that this tree changed were run side by side on one
-machine on 2026-12-23, on commit d878bbb and on the tree of commit
-2a51822 with the drive bench's second period, the two trees at the
-same time, one bench at one corner by `signoff sim` with one thread.
+machine on 2026-12-23, on commit d878bbb and on the netlists and
+benches of commit 6810b97, the two trees at the same time, one bench at one corner by `signoff sim` with one thread.
 The following table gives the user time of one run, by
 /usr/bin/time.
 
-| Bench | Runs in CI | d878bbb (s) | 2a51822 and the drive bench's second period (s) |
+| Bench | Runs in CI | d878bbb (s) | 6810b97 (s) |
 |---|---|---|---|
 | chip, a run at tt | 3 | 546 | 543 |
 | model, a run at tt | 3, and 3 for the planted fault | 247 | 271 (closed-loop noise deck) |
