@@ -108,8 +108,8 @@ Cln   outn 0 1p
 
 .control
 set num_threads=1
-* KLU solver, same figures as the default at less CPU
-option klu
+* the default solver: KLU held the amplitude stage at 90 ps steps after
+* wake in some device orders (failure note 59)
 tran 5n 26.1u
 quit
 .endc

@@ -324,8 +324,8 @@ Con   adcon 0 0.5p
 
 .control
 set num_threads=1
-* KLU solver, same figures as the default at less CPU
-option klu
+* the default solver: KLU held the amplitude stage at 90 ps steps after
+* wake in some device orders (failure note 59)
 tran 5n 34.6u
 quit
 .endc

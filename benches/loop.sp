@@ -1,9 +1,10 @@
-loop gain of the OTA in its four stage configurations
+loop gain of the OTAs in their four stage configurations
 * ==================================================================
 * loop.sp  Differential and common-mode loop gain of both stages
 * ==================================================================
 
 .include ../spice/daysine_ota.spice
+.include ../spice/daysine_ota2.spice
 
 * Every design capacitor is one kit MIM instance of the unit size with
 * m set to its unit count, which is the same as that many units in
@@ -83,10 +84,21 @@ bsa    sa     0  v = v(xa.vrep) + (v(oap) + v(oan))/2 - v(vcma)
 bsb    sb     0  v = v(xb.vrep) + (v(obp) + v(obn))/2 - v(vcmb)
 bsc    sc     0  v = v(xc.vrep) + (v(ocp) + v(ocn))/2 - v(vcmc)
 bsd    sd     0  v = v(xd.vrep) + (v(odp) + v(odn))/2 - v(vcmd)
-rsa    sa     xa.vctl  1g
-rsb    sb     xb.vctl  1g
-rsc    sc     xc.vctl  1g
-rsd    sd     xd.vctl  1g
+rsa    sa     xa.vctl  1g noisy=0
+rsb    sb     xb.vctl  1g noisy=0
+rsc    sc     xc.vctl  1g noisy=0
+rsd    sd     xd.vctl  1g noisy=0
+* OTA2's load gates have a switched-capacitor bias of their own, with no
+* DC path in a static phase. A noiseless stand-in of the same kind holds
+* each at vbp, the mean that the bias gives.
+bgcp   gcp    0  v = v(xc.vbp)
+bgcn   gcn    0  v = v(xc.vbp)
+bgdp   gdp    0  v = v(xd.vbp)
+bgdn   gdn    0  v = v(xd.vbp)
+rgcp   gcp    xc.gp  1g noisy=0
+rgcn   gcn    xc.gn  1g noisy=0
+rgdp   gdp    xd.gp  1g noisy=0
+rgdn   gdn    xd.gn  1g noisy=0
 cva    xa.vctl  0  1e-18
 cvb    xb.vctl  0  1e-18
 cvc    xc.vctl  0  1e-18
@@ -187,21 +199,22 @@ cwbn   nbn    0  50f
 * C: amplitude OTA in p2 hold
 * ------------------------------------------------------------------
 
-XC     icp icn ocp ocn vcmc ibc lo hi hi lo lo hi lo hi vdda 0 daysine_ota
+XC     icp icn ocp ocn vcmc ibc lo hi hi lo lo hi lo hi vdda 0 daysine_ota2
+XVCC   vcmc vcmic ibc vdda 0 daysine_vcmi
 
 * CH, 4 Cu2, from output to input
 XCCHP  ncp    chp  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=4 m=4
 XCCHN  ncn    chn  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=4 m=4
 XCS1P  chp    hi   icp   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCS1N  chn    hi   icn   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCS2P  chp    lo   vcmc  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCS2N  chn    lo   vcmc  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCS2P  chp    lo   vcmic 0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCS2N  chn    lo   vcmic 0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* CF parked at vcm and CS away from the input, switches open
+* CF parked at vcmi and vcm and CS away from the input, switches open
 XCS3P  ccp    lo   icp   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCS3N  ccn    lo   icn   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCS4P  ccp    hi   vcmc  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCS4N  ccn    hi   vcmc  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCS4P  ccp    hi   vcmic 0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCS4N  ccn    hi   vcmic 0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCCFP  ccp    cop  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=4 m=4
 XCCFN  ccn    con  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=4 m=4
 XCS5P  cop    lo   ncp   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -212,8 +225,8 @@ XCS6P  cop    hi   vcmc  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=
 XCS6N  con    hi   vcmc  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCS7P  csp    lo   icp   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCS7N  csn    lo   icn   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCS8P  csp    hi   vcmc  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCS8N  csn    hi   vcmc  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCS8P  csp    hi   vcmic 0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCS8N  csn    hi   vcmic 0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output pin, 1 pF behind the output transmission gate
 XCS9P  cpp    hi   ncp   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -223,8 +236,15 @@ XCS9NP cpn    lo   ncn   vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=
 clcp   cpp    0  1p
 clcn   cpn    0  1p
 
-rcdp   ncp    icp  1g
-rcdn   ncn    icn  1g
+* OTA2 has a positive common-mode loop through the tail's output
+* conductance, and a DC path from its outputs to its inputs lets the
+* operating point settle with both outputs at vdda. The bench-only 1 GOhm
+* paths therefore bring the outputs' differential level to the inputs
+* and hold the input common mode at vcmi, as the stage's capacitors do.
+bcdp   cdp    0  v = v(ncp) - (v(ncp) + v(ncn))/2 + v(vcmic)
+bcdn   cdn    0  v = v(ncn) - (v(ncp) + v(ncn))/2 + v(vcmic)
+rcdp   cdp    icp  1g noisy=0
+rcdn   cdn    icn  1g noisy=0
 
 * estimated wire loads, the input as stated for the stage
 cwcp   ncp    0  50f
@@ -236,7 +256,8 @@ cwcin  icn    0  50f
 * D: amplitude OTA in p1 at code 2
 * ------------------------------------------------------------------
 
-XD     idp idn odp odn vcmd ibd hi lo lo hi lo hi lo hi vdda 0 daysine_ota
+XD     idp idn odp odn vcmd ibd hi lo lo hi lo hi lo hi vdda 0 daysine_ota2
+XVCD   vcmd vcmid ibd vdda 0 daysine_vcmi
 
 * CS, 2 Cu2, input plates on vcm
 XDS1P  dsp    hi   idp   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -245,6 +266,13 @@ XDCSP  dsp    dbp  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=2 m=2
 XDCSN  dsn    dbn  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=2 m=2
 XDS2P  dbp    hi   vcmd  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDS2N  dbn    hi   vcmd  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* five more Cu2 make code 7 for the noise run, switched off in the loop gain
+vc7    c7     0  0
+XDK1P  dkp    c7   idp   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDK1N  dkn    c7   idn   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDCKP  dkp    dbp  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=5 m=5
+XDCKN  dkn    dbn  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=5 m=5
 
 * CF, 4 Cu2, from output to input
 XDS3P  dfp    hi   idp   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -256,11 +284,11 @@ XDS4PP dop    lo   ndp   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=
 XDS4N  don    hi   ndn   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDS4NP don    lo   ndn   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* CH, 4 Cu2, from output to vcm
+* CH, 4 Cu2, from output to vcmi
 XDCHP  ndp    dhp  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=4 m=4
 XDCHN  ndn    dhn  sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=4 m=4
-XDS5P  dhp    hi   vcmd  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDS5N  dhn    hi   vcmd  0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDS5P  dhp    hi   vcmid 0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDS5N  dhn    hi   vcmid 0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDS6P  dhp    lo   idp   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDS6N  dhn    lo   idn   0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -272,8 +300,13 @@ XDS7NP dpn    hi   ndn   vdda sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=
 cldp   dpp    0  1p
 cldn   dpn    0  1p
 
-rddp   ndp    idp  1g
-rddn   ndn    idn  1g
+* the amplify noise is read across CH, the charge that the hold phase keeps
+ech    dch    0  vol = 'v(ndp) - v(dhp) - v(ndn) + v(dhn)'
+
+bddp   ddp    0  v = v(ndp) - (v(ndp) + v(ndn))/2 + v(vcmid)
+bddn   ddn    0  v = v(ndn) - (v(ndp) + v(ndn))/2 + v(vcmid)
+rddp   ddp    idp  1g noisy=0
+rddn   ddn    idn  1g noisy=0
 
 * estimated wire loads
 cwdp   ndp    0  50f
@@ -293,6 +326,8 @@ op
 let ib1_ua = 1e6 * min(i(vba), i(vbb))
 let ib2_ua = 1e6 * min(i(vbc), i(vbd))
 print ib1_ua ib2_ua
+let vdd_now = v(vdda)
+set vdd_value = "$&vdd_now"
 
 * Tian's double injection, differential: voltage, then current
 alter vtap ac = 0.5
@@ -457,6 +492,29 @@ let cmfb_pm_deg = min(min(reset_cm_pm_deg, step0_cm_pm_deg), min(hold_cm_pm_deg,
 print reset_cm_fc_mhz reset_cm_pm_deg step0_cm_fc_mhz step0_cm_pm_deg
 print hold_cm_fc_mhz hold_cm_pm_deg code2_cm_fc_mhz code2_cm_pm_deg
 print cmfb_pm_deg
+
+* Closed-loop output noise of OTA2, differential: at the pin in hold, and
+* across CH in amplify at code 7. The bench-only 1 GOhm paths are
+* noiseless, and the band is the model's, 10 Hz to 1 GHz.
+alter cvc = 1e-18
+alter cvd = 1e-18
+alter itcp ac = 0
+alter itcn ac = 0
+alter itdp ac = 0
+alter itdn ac = 0
+alter vtcp ac = 1
+alter vtdp ac = 1
+alter vc7 dc = $vdd_value
+noise v(cpp, cpn) vtcp dec 20 10 1g 1
+print all > hold_noise.txt
+let hold_noise_uv = 1e6 * onoise_total
+let hold_pair_pct = 100 * ({'onoise_total.m.xc.xmip.msky130_fd_pr__pfet_01v8_lvt'}^2 + {'onoise_total.m.xc.xmin.msky130_fd_pr__pfet_01v8_lvt'}^2) / onoise_total^2
+print hold_noise_uv hold_pair_pct
+noise v(dch) vtdp dec 20 10 1g 1
+print all > amplify_noise.txt
+let amplify_noise_uv = 1e6 * onoise_total
+let amplify_pair_pct = 100 * ({'onoise_total.m.xd.xmip.msky130_fd_pr__pfet_01v8_lvt'}^2 + {'onoise_total.m.xd.xmin.msky130_fd_pr__pfet_01v8_lvt'}^2) / onoise_total^2
+print amplify_noise_uv amplify_pair_pct
 .endc
 
 .end

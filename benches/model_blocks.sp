@@ -4,6 +4,7 @@ model blocks
 * ==================================================================
 
 .include ../spice/daysine_ota.spice
+.include ../spice/daysine_ota2.spice
 .include ../spice/daysine_bias.spice
 .include ../spice/daysine_lshift.spice
 .param vdd=1.8 vddd=1.8
@@ -57,22 +58,32 @@ b1cm   s1cm   0  v = v(xo1.vrep) + (v(o1p) + v(o1n))/2 - v(vcm)
 r1cm   s1cm   xo1.vctl  1g noisy=0
 
 * ------------------------------------------------------------------
-* OTA2 internals: the same network, CMFB stand-in
+* OTA2 internals: the same network, CMFB and load-gate stand-ins
 * ------------------------------------------------------------------
 vid2   id2    0  dc 0 ac 1
-e2p    g2p    vcm  id2 0  0.5
-e2n    g2n    vcm  id2 0  -0.5
+* The drive holds the input common mode at vcmi, where the stage's
+* capacitors hold it, from the stage's own follower.
+XVC2   vcm vcmi2 ib2 vdda 0 daysine_vcmi
+b2p    g2p    0  v = 2*v(vcmi2) - (v(o2p) + v(o2n))/2 + 0.5*v(id2)
+b2n    g2n    0  v = 2*v(vcmi2) - (v(o2p) + v(o2n))/2 - 0.5*v(id2)
 r2ip   g2p    i2p  1g noisy=0
 r2in   g2n    i2n  1g noisy=0
 r2fp   o2p    i2p  1g noisy=0
 r2fn   o2n    i2n  1g noisy=0
-XO2    i2p i2n o2p o2n vcm ib2 p1s p1bs p2s p2bs low high low high vdda 0 daysine_ota
-c2gp   i2p    vcm  1f
-c2gn   i2n    vcm  1f
+XO2    i2p i2n o2p o2n vcm ib2 p1s p1bs p2s p2bs low high low high vdda 0 daysine_ota2
+c2gp   i2p    vcmi2  1f
+c2gn   i2n    vcmi2  1f
 c2lp   o2p    0  3p
 c2ln   o2n    0  3p
 b2cm   s2cm   0  v = v(xo2.vrep) + (v(o2p) + v(o2n))/2 - v(vcm)
 r2cm   s2cm   xo2.vctl  1g noisy=0
+bgp2   sgp2   0  v = v(xo2.vbp)
+bgn2   sgn2   0  v = v(xo2.vbp)
+rgp2   sgp2   xo2.gp  1g noisy=0
+rgn2   sgn2   xo2.gn  1g noisy=0
+.nodeset v(o2p)={vdd/2} v(o2n)={vdd/2} v(i2p)={vdd/2-0.5} v(i2n)={vdd/2-0.5} v(xo2.tail)={vdd/2+0.1}
++ v(xo2.xp)=0.65 v(xo2.xn)=0.65 v(xo2.vctl)={vdd-1.05} v(xo2.gp)={vdd-1.05} v(xo2.gn)={vdd-1.05}
++ v(xo2.vbs)=0.9 v(xo2.vk)={vdd-1.2}
 
 * ------------------------------------------------------------------
 * Reset switch and units
@@ -103,8 +114,7 @@ print @m.xo1.xmipa.msky130_fd_pr__pfet_01v8_lvt[m] @m.xo1.xmipb.msky130_fd_pr__p
 
 * OTA2 internals: tail current, input gate capacitance
 print @m.xo2.xmt.msky130_fd_pr__pfet_01v8[id]
-print @m.xo2.xmipa.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xo2.xmipb.msky130_fd_pr__pfet_01v8_lvt[cgg]
-print @m.xo2.xmipa.msky130_fd_pr__pfet_01v8_lvt[m] @m.xo2.xmipb.msky130_fd_pr__pfet_01v8_lvt[m]
+print @m.xo2.xmip.msky130_fd_pr__pfet_01v8_lvt[cgg] @m.xo2.xmip.msky130_fd_pr__pfet_01v8_lvt[m]
 
 * units at 1 MHz
 ac lin 1 1meg 1meg

@@ -101,15 +101,23 @@ i1bn   xs.xota_tail  xs.xota_foldn  dc 0 ac 0
 * ------------------------------------------------------------------
 * OTA2 internals in the amplitude stage
 * ------------------------------------------------------------------
-* CMFB stand-in, operating point starts and test current as for OTA1
+* CMFB and load-gate stand-ins, operating point starts and test current
+* The load gates have a switched-capacitor bias with no DC path in a
+* static phase, so each is held at vbp, the mean that the bias gives.
 b2cm   s2cm   0  v = v(xa.xota.vrep) + (v(xa.zp) + v(xa.zn))/2 - v(vcm)
 r2cm   s2cm   xa.xota.vctl  1g noisy=0
 .nodeset v(xa.xota.vbp)={vdd - 1.1} v(xa.xota.vctl)={vdd - 1.1}
 
-i2ap   xa.xota.tail  xa.xota.xp     dc 0 ac 0
-i2bp   xa.xota.tail  xa.xota.foldp  dc 0 ac 0
-i2an   xa.xota.tail  xa.xota.xn     dc 0 ac 0
-i2bn   xa.xota.tail  xa.xota.foldn  dc 0 ac 0
+bgp2   sgp2   0  v = v(xa.xota.vbp)
+bgn2   sgn2   0  v = v(xa.xota.vbp)
+rgp2   sgp2   xa.xota.gp  1g noisy=0
+rgn2   sgn2   xa.xota.gn  1g noisy=0
+.nodeset v(xa.xota.gp)={vdd - 1.1} v(xa.xota.gn)={vdd - 1.1}
++ v(xa.xota.xp)=0.65 v(xa.xota.xn)=0.65 v(xa.xota.vbs)=0.9 v(xa.xota.vk)={vdd - 1.2}
+
+* the device on inp drains into xn, the one on inn into xp
+i2ap   xa.xota.tail  xa.xota.xn     dc 0 ac 0
+i2an   xa.xota.tail  xa.xota.xp     dc 0 ac 0
 
 .control
 set num_threads=1
@@ -132,15 +140,11 @@ noise v(xa.zp,xa.zn) i2ap dec 20 10 1g 1
 setplot previous
 write amplify_noise.raw
 alter i2ap ac = 1
-alter i2bp ac = 1
 alter i2an ac = -1
-alter i2bn ac = -1
 ac dec 20 10 1g
 wrdata amplify_ac.txt v(xa.zp)-v(xa.zn) v(xa.yp)-v(xa.yn)
 alter i2ap ac = 0
-alter i2bp ac = 0
 alter i2an ac = 0
-alter i2bn ac = 0
 
 op
 let supply_reset0 = -i(vdda)
@@ -231,15 +235,11 @@ noise v(outp,outn) i2ap dec 20 10 1g 1
 setplot previous
 write hold_noise.raw
 alter i2ap ac = 1
-alter i2bp ac = 1
 alter i2an ac = -1
-alter i2bn ac = -1
 ac dec 20 10 1g
 wrdata hold_ac.txt v(outp)-v(outn)
 alter i2ap ac = 0
-alter i2bp ac = 0
 alter i2an ac = 0
-alter i2bn ac = 0
 
 op
 let supply_transfer3 = -i(vdda)

@@ -52,8 +52,8 @@ Cln3  outn3 0 1p
 
 .control
 set num_threads=1
-* KLU solver, same figures as the default at less CPU
-option klu
+* the default solver: KLU held the amplitude stage at 90 ps steps after
+* wake in some device orders (failure note 59)
 save i(vsa1) i(vsa2) i(vsa3)
 tran 10n 6u
 quit

@@ -50,7 +50,7 @@ LIVE_SHARE = 0.8           # least share of the largest in every state
 # Devices of the OTA2 instance of the block run that the model reads.
 # The deck's OTA2 sections name the same OTA.
 OTA2_TAIL = "@m.xo2.xmt.msky130_fd_pr__pfet_01v8[id]"
-OTA2_INPUTS = ("@m.xo2.xmipa.msky130_fd_pr__pfet_01v8_lvt", "@m.xo2.xmipb.msky130_fd_pr__pfet_01v8_lvt")
+OTA2_INPUTS = ("@m.xo2.xmip.msky130_fd_pr__pfet_01v8_lvt",)
 
 
 class ModelError(RuntimeError):

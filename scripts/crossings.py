@@ -39,7 +39,7 @@ CASES = [dict(zip(CASE_KEYS, case)) for case in (
 )]
 
 # longest first, so that three at a time finish together
-BENCHES = ["sinestep", "ampstage", "ota", "loop", "clkgen", "bias", "powerdown"]
+BENCHES = ["sinestep", "ampstage", "ota", "ota2", "loop", "clkgen", "bias", "powerdown"]
 
 # pd release against clk, which rises at k us and is high for 500 ns
 RELEASES = [

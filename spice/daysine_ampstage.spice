@@ -1,7 +1,7 @@
 * ==================================================================
 * daysine_ampstage.spice  Amplitude stage with output hold
 * ==================================================================
-.include daysine_ota.spice
+.include daysine_ota2.spice
 .include daysine_gates.spice
 
 * ------------------------------------------------------------------
@@ -34,7 +34,10 @@ X2 top bot daysine_cu2_2
 + p1 p1b p1a p1ab p2 p2b p2a p2ab pd pdb vdda vss
 
 * OTA2, inverting on each half
-XOTA yp yn zp zn vcm ib p1 p1b p2 p2b hold holdb pd pdb vdda vss daysine_ota
+XOTA yp yn zp zn vcm ib p1 p1b p2 p2b hold holdb pd pdb vdda vss daysine_ota2
+
+* OTA2's input common mode: every plate that faces its inputs resets to vcmi
+XVCI vcm vcmi ib vdda vss daysine_vcmi
 
 * phase and mode decode
 XIHB   hold holdb       vdda vss daysine_inv
@@ -109,7 +112,7 @@ XMS1pn   c11p  c1s1  v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.
 XMS1pp   c11p  c1sb1 v1p   vdda  sky130_fd_pr__pfet_01v8_lvt w=1.0  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV1p    c11p  c1v1  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMV1px   c11p  c1v1b vcm   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMW1p    c21p  c2v1  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMW1p    c21p  c2v1  vcmi   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMY1p    c21p  c2y1  yp    vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMY1px   c21p  c2yb1 yp    vdda  sky130_fd_pr__pfet_01v8_lvt w=1.0  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCS1n    c21n c11n daysine_cu2
@@ -117,7 +120,7 @@ XMS1nn   c11n  c1s1  v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.
 XMS1np   c11n  c1sb1 v1n   vdda  sky130_fd_pr__pfet_01v8_lvt w=1.0  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV1n    c11n  c1v1  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMV1nx   c11n  c1v1b vcm   vdda  sky130_fd_pr__pfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMW1n    c21n  c2v1  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMW1n    c21n  c2v1  vcmi   vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMY1n    c21n  c2y1  yn    vss   sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMY1nx   c21n  c2yb1 yn    vdda  sky130_fd_pr__pfet_01v8_lvt w=1.0  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * CS group g2
@@ -126,7 +129,7 @@ XMS2pn   c12p  c1s2  v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.
 XMS2pp   c12p  c1sb2 v1p   vdda  sky130_fd_pr__pfet_01v8_lvt w=2.0  l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMV2p    c12p  c1v2  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV2px   c12p  c1v2b vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMW2p    c22p  c2v2  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW2p    c22p  c2v2  vcmi   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMY2p    c22p  c2y2  yp    vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMY2px   c22p  c2yb2 yp    vdda  sky130_fd_pr__pfet_01v8_lvt w=2.0  l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCS2n    c22n c12n daysine_cu2_2
@@ -134,7 +137,7 @@ XMS2nn   c12n  c1s2  v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.
 XMS2np   c12n  c1sb2 v1n   vdda  sky130_fd_pr__pfet_01v8_lvt w=2.0  l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMV2n    c12n  c1v2  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMV2nx   c12n  c1v2b vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMW2n    c22n  c2v2  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW2n    c22n  c2v2  vcmi   vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMY2n    c22n  c2y2  yn    vss   sky130_fd_pr__nfet_01v8_lvt w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMY2nx   c22n  c2yb2 yn    vdda  sky130_fd_pr__pfet_01v8_lvt w=2.0  l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * CS group g4
@@ -143,7 +146,7 @@ XMS4pn   c14p  c1s4  v1p   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.
 XMS4pp   c14p  c1sb4 v1p   vdda  sky130_fd_pr__pfet_01v8_lvt w=4.0  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMV4p    c14p  c1v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMV4px   c14p  c1v4b vcm   vdda  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMW4p    c24p  c2v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW4p    c24p  c2v4  vcmi   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMY4p    c24p  c2y4  yp    vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMY4px   c24p  c2yb4 yp    vdda  sky130_fd_pr__pfet_01v8_lvt w=4.0  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCS4n    c24n c14n daysine_cu2_4
@@ -151,49 +154,56 @@ XMS4nn   c14n  c1s4  v1n   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.
 XMS4np   c14n  c1sb4 v1n   vdda  sky130_fd_pr__pfet_01v8_lvt w=4.0  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMV4n    c14n  c1v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMV4nx   c14n  c1v4b vcm   vdda  sky130_fd_pr__pfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMW4n    c24n  c2v4  vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW4n    c24n  c2v4  vcmi   vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMY4n    c24n  c2y4  yn    vss   sky130_fd_pr__nfet_01v8_lvt w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMY4nx   c24n  c2yb4 yn    vdda  sky130_fd_pr__pfet_01v8_lvt w=4.0  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* CF, 4 units: feedback in p1, both plates at vcm in p2
+* CF, 4 units: feedback in p1, top plate at vcmi and bottom plate at
+* vcm in p2
 * 2 um lvt in the loop, about 11 ns with 1.19 pF at ss, -40 C. Both
-* plates return to vcm through transmission gates, because the bottom
-* plate's step from the output to vcm throws the top plate up to
-* 0.55 V above vcm, where the lvt NMOS alone is nearly off at ss,
-* -40 C and left 70 mV on CF at the end of p2.
+* plates return through transmission gates, because the bottom plate's
+* step from the output to vcm throws the top plate up to 0.55 V above
+* its level, where the lvt NMOS alone was nearly off at ss, -40 C with
+* the top plate at vcm, and left 70 mV on CF at the end of p2.
+* The bottom-plate gate to the output is 4 um of lvt NMOS and 8 um of lvt
+* PMOS. With 2 um and a standard PMOS it had tens of kOhm near 1.0 V at
+* ss, -40 C, and the common-mode current that still flows through CF at
+* the end of p1 dropped 3.6 mV across it on the high half only: a gain
+* error of 0.9 % at code 2 (failure note 55).
 XCFp     f1p f2p daysine_cu2_4
 XMF1p    f1p   p1r   yp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF1Vp   f1p   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF1Vpx  f1p   cvhb  vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF2pn   f2p   p1r   zp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF2pp   f2p   p1rb  zp    vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF1Vp   f1p   cvh   vcmi   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF1Vpx  f1p   cvhb  vcmi   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF2pn   f2p   p1r   zp    vss   sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF2pp   f2p   p1rb  zp    vdda  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMF2Vp   f2p   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF2Vpx  f2p   cvhb  vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCFn     f1n f2n daysine_cu2_4
 XMF1n    f1n   p1r   yn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF1Vn   f1n   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF1Vnx  f1n   cvhb  vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF2nn   f2n   p1r   zn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF2np   f2n   p1rb  zn    vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF1Vn   f1n   cvh   vcmi   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF1Vnx  f1n   cvhb  vcmi   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF2nn   f2n   p1r   zn    vss   sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMF2np   f2n   p1rb  zn    vdda  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMF2Vn   f2n   cvh   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMF2Vnx  f2n   cvhb  vcm   vdda  sky130_fd_pr__pfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* CH, 4 units: output to vcm in p1, OTA2 input to output in p2
+* CH, 4 units: output to vcmi in p1, OTA2 input to output in p2
 * 2 um lvt, about 11 ns with 1.19 pF at ss, -40 C. The top plate
-* returns to vcm through a transmission gate, because the output step
-* throws it above vcm as it does the CF top plate.
+* returns to vcmi through a transmission gate, because the output step
+* throws it up as it does the CF top plate.
 XCHp     h1p zp daysine_cu2_4
-XMH1Vp   h1p   hv    vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH1Vpx  h1p   hvb   vcm   vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMH1Vp   h1p   hv    vcmi   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH1Vpx  h1p   hvb   vcmi   vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH1Yp   h1p   p2h   yp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCHn     h1n zn daysine_cu2_4
-XMH1Vn   h1n   hv    vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH1Vnx  h1n   hvb   vcm   vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMH1Vn   h1n   hv    vcmi   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH1Vnx  h1n   hvb   vcmi   vdda  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMH1Yn   h1n   p2h   yn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* OTA2 reset during hold, lvt at vcm; 2 um settles within a wake cycle
-XMRp     yp    hold  zp    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRn     yn    hold  zn    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* OTA2 inputs to vcmi during hold, while OTA2 holds its outputs at vcm;
+* 2 um lvt settles within a wake cycle
+XMRp     yp    hold  vcmi    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRn     yn    hold  vcmi    vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output gates, 2/2 um against the 1 pF load
 * The PMOS is lvt, because with a standard one the gate reaches 64 kOhm

@@ -32,16 +32,16 @@ XMSD   vbs   vbs   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.1
 * First stage
 * ------------------------------------------------------------------
 
-* tail, 12 uA
-XMT    tail  vbp   vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58   mult=20 m=20 $ sets gm1 and the slew current
+* tail, 16.8 uA at tt
+XMT    tail  vbp   vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58   mult=28 m=28 $ half of it slews each Miller cap: code 7 at slow swings 1.2 V a side in p1
 
 * input pair near weak inversion, each on the far side so that inp to outp inverts
-XMIP   xn    inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=1     ad=2.9    as=2.9    pd=20.58  ps=20.58   mult=4 m=4 $ lvt, 0.17 V left for the tail at the slow corner
+XMIP   xn    inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=1     ad=2.9    as=2.9    pd=20.58  ps=20.58   mult=4 m=4 $ lvt; inputs at vcmi leave the tail 0.6 V at slow
 XMIN   xp    inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=1     ad=2.9    as=2.9    pd=20.58  ps=20.58   mult=4 m=4
 
-* sinks, 6 uA
-XMSP   xp    vbs   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145  as=0.145  pd=1.58   ps=1.58   mult=10 m=10 $ long and high overdrive, gm a third of the pair's
-XMSN   xn    vbs   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145  as=0.145  pd=1.58   ps=1.58   mult=10 m=10
+* sinks, 8.4 uA
+XMSP   xp    vbs   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145  as=0.145  pd=1.58   ps=1.58   mult=14 m=14 $ long and high overdrive, gm a third of the pair's; 7 XMSD units each, so the drivers keep 0.6 uA a finger
+XMSN   xn    vbs   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145  as=0.145  pd=1.58   ps=1.58   mult=14 m=14
 
 * ------------------------------------------------------------------
 * Second stage
@@ -75,14 +75,20 @@ XRN1   rng   p1    vbp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1
 XRN2   rng   p2    gn    vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * Miller capacitors with nulling resistors
-XRZP   xp    zcp   vss  sky130_fd_pr__res_high_po w=0.35 l=7                                                             $ 20 squares, the Miller zero moved off the right half-plane
-XRZN   xn    zcn   vss  sky130_fd_pr__res_high_po w=0.35 l=7
-XCCP   zcp   outp  sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                                                  $ about 1.2 pF, sets the unity-gain frequency with the pair
+XRZP   xp    zcp   vss  sky130_fd_pr__res_high_po w=0.35 l=14                                                            $ 40 squares, about twice 1/gm of the drivers: a left half-plane zero, 81 deg in hold at fast
+XRZN   xn    zcn   vss  sky130_fd_pr__res_high_po w=0.35 l=14
+XCCP   zcp   outp  sky130_fd_pr__cap_mim_m3_1 w=24 l=24                                                                  $ about 1.2 pF, sets the unity-gain frequency with the pair and the slew rate with the tail
 XCCN   zcn   outn  sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * ------------------------------------------------------------------
 * Switched-capacitor common-mode feedback
 * ------------------------------------------------------------------
+
+* Control node capacitor to vdda, 12 Cu1. With the tail at 16.8 uA the
+* common-mode loop crossed at 1.6 MHz with 41 deg at fast; this divides
+* the sensed step and brings it to 1.3 MHz and 52 deg, with vdda as the
+* reference of the load gates that it drives.
+XCV    vctl  vdda  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=12 m=12
 
 * sensing capacitors
 XCSP1  outp  vctl  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -167,3 +173,23 @@ XDGN   gn    pdb   vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1
 XDK    vk    pdb   vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 .ends daysine_ota2
+
+* ==================================================================
+* daysine_vcmi  Input common mode of OTA2
+* ==================================================================
+* The stage's capacitors alone define OTA2's input common mode, and the
+* plates that face its inputs are reset to vcmi. At vcm the lvt pair left
+* its tail 0.1 to 0.28 V at ss, -40 C and 1.7 V, so the tail current and
+* with it the output common mode moved with each phase's input common
+* mode, and the common-mode current through the signal-dependent CF
+* switch became a gain error of up to 0.9 % (failure note 55). An lvt
+* follower puts vcmi one gate-source voltage below vcm: 0.30 V at the
+* slow corner. It carries only common-mode charge, so its noise and
+* offset cancel between the halves.
+.subckt daysine_vcmi vcm vcmi ibias vdda vss
+XMF    vdda  vcm   vcmi  vss  sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58              $ weak inversion, about 0.55 V below vcm at slow
+XMS    vcmi  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58              $ half of ibias, off with it in power-down
+XC1    vcmi  vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                                                  $ two Cu2 take the reset charge of the plates
+XC2    vcmi  vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+Cwvcmi vcmi  vss  30f
+.ends daysine_vcmi
