@@ -182,12 +182,14 @@ XDK    vk    pdb   vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.1
 * its tail 0.1 to 0.28 V at ss, -40 C and 1.7 V, so the tail current and
 * with it the output common mode moved with each phase's input common
 * mode, and the common-mode current through the signal-dependent CF
-* switch became a gain error of up to 0.9 % (failure note 55). An lvt
-* follower puts vcmi one gate-source voltage below vcm: 0.30 V at the
-* slow corner. It carries only common-mode charge, so its noise and
-* offset cancel between the halves.
+* switch became a gain error of up to 0.9 % (failure note 55). A wide lvt
+* follower puts vcmi one gate-source voltage below vcm. With 4 um at
+* l = 1 um vcmi was 0.39 V at ff, 85 C and 1.7 V, and the pair, with a
+* low gate-source voltage there, had 0.18 V across it and 59 dB of gain
+* (failure note 63). It carries only common-mode charge, so its noise
+* and offset cancel between the halves.
 .subckt daysine_vcmi vcm vcmi ibias vdda vss
-XMF    vdda  vcm   vcmi  vss  sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58              $ weak inversion, about 0.55 V below vcm at slow
+XMF    vdda  vcm   vcmi  vss  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58   mult=24 m=24 $ deep weak inversion, 0.33 V below vcm at ff, 85 C: the pair keeps 0.3 V there
 XMS    vcmi  ibias vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58              $ half of ibias, off with it in power-down
 XC1    vcmi  vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                                                  $ two Cu2 take the reset charge of the plates
 XC2    vcmi  vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
