@@ -314,9 +314,11 @@ following table.
        worse. Each OTA term comes from a closed-loop .noise of its own
        connection, and the terms of one OTA that reach a level through
        two phases add in amplitude through their complex transfers
-       (failure notes 51 and 52). The circuit part, a quieter OTA in
-       each stage, stays open: a two-stage OTA2 was built and not yet
-       taken into the amplitude stage (failure note 55).
+       (failure notes 51 and 52). The circuit part is half done: the
+       amplitude stage runs on the two-stage OTA2, whose terms meet the
+       plan's budget at fast, and the quieter OTA1 of the sine-step
+       stage stays open, so snr still misses (failure notes 55 and 57
+       to 62).
      - model bench (snr) at every corner; tests/test_model.py with a
        synthetic sequence of known variance and a held white sequence
    * - D7
@@ -337,7 +339,9 @@ following table.
      - The datasheet gives a lag of one clock period and the centroid
        distance of each group. The drive bench acquires the odd steps
        from the opposite of each sample, and in a second period from
-       the opposite peak, which misses 1 % at slow (failure note 56).
+       the opposite peak, which OTA2 meets at every corner since its
+       Miller zero moved into the left half-plane (failure notes 56 and
+       61).
      - drive bench (drive_window_opposite, drive_window_peak);
        datasheet, sections 4.1 and 9
    * - D9

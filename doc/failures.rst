@@ -705,18 +705,38 @@ signoff/daysine.toml ampstage --corner slow`, 2026-12-23) the codes
 G = 2 to 7 gave gain errors of 0.93, 0.19, 0.10, 0.19, 0.69 and 0.73 %
 at slow, against 0.04 and 0.05 % at tt and fast. The drive bench gave
 1.43 % at slow, at the smallest level, and the chip bench 0.30 % of FS
-against 0.06 % with the recycling OTA. A run with the inner nodes saved
-shows the differential output settled to 0.2 mV within the amplify
-phase, with a common-mode kick of about 30 mV that settles within the
-phase, so the error is static and not a settling tail. The OTA2 input
-common mode, which only the stage's capacitors define, drifts from
--4 mV at code 2 to -110 mV at code 7. Neither the pattern across the
-codes nor that drift has been traced to its cause. Eleven variants of
-the Miller capacitor, the tail current, the common-mode control and the
-load-gate refresh were run at slow on copies, and none removed the
-error at both small and large codes. The amplitude stage keeps the
-recycling OTA until the cause is found, and the two-stage OTA2 stays on
-the pending list.
+against 0.06 % with the recycling OTA. Eleven variants of the Miller
+capacitor, the tail current, the common-mode control and the load-gate
+refresh did not remove it.
+
+A run of the same deck on 2026-12-24 with the stage's inner nodes
+written out found two causes. Signed, the errors were -0.94, -0.19,
+-0.10, +0.19, +0.69 and -0.73 %: two patterns, not one.
+
+* Codes 2 to 4: at the end of p1 the CF plates held the right charge,
+  but the bottom plate of the high half sat 3.6 mV from the output. The
+  output common mode was still moving at about 0.1 V/us, and its
+  current through CF crossed the bottom-plate gate, 2 um of lvt NMOS
+  and 4 um of standard PMOS, which has tens of kOhm near 1.0 V at ss,
+  -40 C and little near 0.7 V. CH then sampled the output, not the CF
+  plate. The common mode moved because OTA2's inputs sat at vcm, where
+  the lvt pair left its tail 0.10 to 0.28 V at ss, -40 C and 1.7 V: the
+  tail current, and with it the first-stage and output common mode,
+  followed each phase's input common mode, which itself followed the
+  output common mode that CH had sampled.
+* Codes 5 to 7: OTA2 slewed for most of p1. Each Miller capacitor takes
+  half the tail current, about 3 uA at slow, and code 7 swings the
+  output from one held level to the other, 2.35 V differential.
+
+Fixes, each run at slow on a copy of the deck: the gate to the output
+at 4 um of lvt NMOS and 8 um of lvt PMOS took codes 2 to 4 to 0.05 %;
+a tail of 28 units (16.8 uA at tt) with 14 sink units took code 7 to
+0.16 %; and the plates that face OTA2's inputs reset to vcmi, 0.30 V at
+slow from an lvt follower below vcm, took every code under 0.08 %,
+because the tail keeps 0.6 V. With the later Miller zero and control
+capacitor (failure notes 58 and 61) and the follower of failure note
+63, amplitude_codes is 0.053, 0.025 and 0.077 % at tt, slow and fast
+(`signoff sim` at tt, slow and fast on 2026-12-24, commit 938c493).
 
 56. Acquisition from the opposite peak at slow
 ==============================================
@@ -734,4 +754,96 @@ starts from the opposite peak, with the row drive_window_peak. At slow
 0.22 and 0.16 % worst at tt and fast. The 0.5 pF capacitor at
 -0.59 V a side pulls a pin at +0.12 V down by about 0.24 V, and
 OTA2 has not restored it by the end of the 100 ns window at slow.
-No change has been run yet, and the row stays on the pending list.
+The recycling OTA stayed in the stage until then. With the two-stage
+OTA2 the case was 1.146 % at slow before its Miller zero moved into
+the left half-plane, and 0.24 % after (failure note 61): the pin had
+rung back through the hold loop, with 70 deg of margin, at the end of
+the window.
+
+57. OTA2 bench operating point at 0.3 V a side
+==============================================
+
+With OTA2's inputs at vcmi, the ota bench, which drove the OTA1 and
+OTA2 gain copies from one source and took a fresh operating point for
+each swing point, gave -1.3 dB for OTA1 and -67 dB for OTA2 at 0.3 V a
+side at slow (`signoff sim`, 2026-12-24): gmin and source stepping
+failed and the transient fallback settled on a latched state, while
+the same points converged in other orders. The OTA2 figures moved to
+benches/ota2.sp, with a gain copy and a BIAS of its own for each swing
+point, each started from its own balanced state, so that one operating
+point holds all of them. The ota bench is again the OTA1 bench it was.
+
+58. Stability margins of the scaled OTA2
+========================================
+
+With the tail at 28 units, the common-mode loop of OTA2 crossed at
+1.6 MHz with 41.4 deg at fast and 43.6 deg at tt against 45 deg (loop
+bench, 2026-12-24). Four sensing capacitors in place of six gave
+43.7 deg. A 12-unit Cu1 capacitor from the control node to vdda, which
+divides the sensed step, gave 51.8 deg at fast, and with the Miller
+zero of failure note 61 the margin is 54.9 deg at fast.
+
+59. KLU held the amplitude stage at 90 ps steps
+===============================================
+
+After the follower for vcmi went into the amplitude stage, the ampstage
+bench at slow ran for over 10 minutes where it had taken 1.5 (signoff
+sim, 2026-12-24). Runs of copies showed time steps near 90 ps from the
+end of wake onward, with no oscillation on any node. The same devices
+written flat at the end of the stage ran in 10 s for 3 us, and flat
+after the OTA2 instance again stalled, so it depended on the order of
+the matrix; an ideal source for vcmi or the default solver ran in
+about 10 s. The benches that hold the amplitude stage (ampstage, drive,
+chip and powerdown) now use the default solver. The ampstage bench at
+slow took 105 s against 90 s with KLU on the recycling OTA.
+
+60. OTA2 Miller capacitor at 0.83 pF
+====================================
+
+A Miller capacitor of 0.83 pF in place of 1.2 pF, with the zero of
+failure note 61, met the stability rows (67.5 deg in hold at fast) and
+took drive_window_peak at slow to 0.98 %, but amplitude_codes at slow
+rose to 0.99 % at code 7: the faster first stage let the class-AB load
+gates lift the output common mode to 1.1 V in p1, and the high output
+reached 1.69 V (vdda 1.7 V). OTA2 keeps 1.2 pF.
+
+61. Ringing of the hold loop at the drive window
+================================================
+
+With 20 squares in the nulling resistor, OTA2 had 68 to 70 deg in its
+hold and amplify connections, and the pin that an ADC capacitor at the
+opposite peak had pulled rang back through the hold loop: 1.146 % at
+step 7 at slow. With 40 squares, about twice 1/gm of the drivers, the
+zero moves into the left half-plane, the margins are 81 to 88 deg, and
+drive_window_peak at slow was 0.24 % on a copy of the drive deck
+(2026-12-24), and 0.105, 0.262 and 0.170 % at tt, slow and fast
+(`signoff sim` at tt, slow and fast on 2026-12-24, commit 938c493).
+
+62. Input-pair share of OTA2 noise
+==================================
+
+The Daysine architecture (section 6) asks that the input pair give at
+least half of the OTA output noise in .noise. In the loop bench's
+.noise (`signoff sim` at tt, slow and fast on 2026-12-24, commit 938c493) the pair gives 21 to 26 % of the
+hold noise and 34 to 39 % of the amplify noise, the drivers 21 to 25
+and 13 to 15 %, and the first-stage sinks 17 to 19 and 25 to 30 %. The
+sinks are long and at high overdrive, but their gm is still about a
+third of the pair's, and in hold the drivers' noise reaches the pin
+over the whole hold bandwidth. The OTA2 terms of the model meet the plan's budget at
+fast (189.5 uV amplifying and 177.2 uV holding in the model bench on the
+netlists of commit 930910f, against 200 and 180 uV). No change has been run
+yet; the share stays on the pending list.
+
+63. OTA2 gain at ff, 85 C and 1.7 V
+===================================
+
+The crossings at commit 930910f gave OTA2 58.6 dB at vcm and 53.6 dB at
+0.6 V a side at ff, 85 C, vdda 1.7 V with low passives, against 66 and
+60 dB. vcmi was 0.39 V there, one gate-source voltage of a 4 um lvt
+follower below vcm, and the lvt pair, with only 0.37 V from gate to
+source, left its tail at 0.76 V: 0.18 V across the pair against a
+saturation voltage of 0.14 V, and an intrinsic gain of 8.5. A follower
+of 24 units of 4 um at l = 0.5 um, in deep weak inversion, puts vcmi at
+0.52 V there and gave 69.0 and 63.8 dB on a copy of that run; at the
+slow corner vcmi stays low enough for the tail. Commit 938c493 carries
+it, and the crossings are rerun on it (doc/crossings.rst).

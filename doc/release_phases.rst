@@ -12,23 +12,23 @@ Run
 ====================  =============================================
 Item                  Value
 ====================  =============================================
-Date                  2026-12-23 08:35 UTC
-Commit                6335f62
+Date                  2026-12-24 01:45 UTC
+Commit                938c493
 Machine               vm, AMD EPYC, 8 cores, Linux 6.18.44-fc-v5701
 Simulations at once   3
-CPU time of all runs  30.3 min
+CPU time of all runs  47.3 min
 ====================  =============================================
 
-The working tree was clean.
+The working tree had changes to ``doc/crossings.rst``, ``doc/design_review.rst``, ``doc/failures.rst``, ``signoff/pending`` against that commit (digest 193f9b97007d of git diff). It changed again while the runs went on, so some runs may have read later files.
 
 Each simulation ran one bench at one corner with one ngspice thread. The CPU time of a run is that of signoff and its ngspice process.
 
 =======================  =======  ========
 Run                      CPU (s)  Wall (s)
 =======================  =======  ========
-chip, clk_high           605      1104
-chip, before_rising_2ns  608      1107
-chip, after_rising_2ns   607      1103
+chip, clk_high           897      901
+chip, before_rising_2ns  985      988
+chip, after_rising_2ns   955      959
 =======================  =======  ========
 
 Results
@@ -39,7 +39,7 @@ Ready is the time from the pd release to the first rise of the ready pin. Wake i
 =======================================================  ========  ========  =========  ==============  ===========
 Release                                                  tpd       Ready     Wake       Level error     Rows missed
 =======================================================  ========  ========  =========  ==============  ===========
-in the high phase, 250 ns after the rising edge at 1 us  1.25 us   16.27 us  31.76 us   0.0885 % of FS  none
-2 ns before the rising edge at 2 us                      1.998 us  15.52 us  31.012 us  0.0886 % of FS  none
-2 ns after the rising edge at 1 us                       1.002 us  16.51 us  32.008 us  0.0885 % of FS  none
+in the high phase, 250 ns after the rising edge at 1 us  1.25 us   16.27 us  31.76 us   0.089 % of FS   none
+2 ns before the rising edge at 2 us                      1.998 us  15.52 us  31.012 us  0.0891 % of FS  none
+2 ns after the rising edge at 1 us                       1.002 us  16.51 us  32.008 us  0.0891 % of FS  none
 =======================================================  ========  ========  =========  ==============  ===========

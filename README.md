@@ -67,7 +67,12 @@ moves onto the selected groups. In the amplitude stage CS samples the
 stage-1 output in p2 and transfers it onto CF in p1, while CH samples
 the output. In p2 CH alone closes the OTA2 loop and holds the level. The
 output pins follow OTA2 only from about 40 to 100 ns into p2 until the
-end of p2, and hold their level on the load otherwise.
+end of p2, and hold their level on the load otherwise. OTA2 is a
+two-stage Miller OTA with a class-AB load and switched-capacitor
+common-mode control, and the plates that face its inputs reset to
+vcmi, a wide lvt follower below vcm, so that its lvt input pair keeps
+its tail and its own drain headroom from ss, -40 C to ff, 85 C at
+1.7 V. OTA1, in the sine-step stage, is a recycling folded cascode.
 
 The sequencer is clocked by p1. sel changes on the rising edge of p1
 and pol on the falling edge of p1 before its step. After pd falls, reset
@@ -289,9 +294,10 @@ cores.
 |---|---|---|---|
 | sinestep | stage 1, extracted, with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, the first period after a 1 us wake | sine_levels, sine_levels_mismatch | 4.1 to 5.0 min |
 | ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.5 to 1.8 min |
-| drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1, and a second pair that acquires the odd steps from the opposite of each sample | drive_window, drive_window_opposite | about 1 min |
+| drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1, and a second pair that acquires the odd steps from the opposite of each sample and, in a second period, from the opposite peak | drive_window, drive_window_opposite, drive_window_peak | @@T_DRIVE@@ |
 | loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 4 to 9 s |
-| ota | open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 6 to 7 s |
+| ota | OTA1: open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 6 to 7 s |
+| ota2 | OTA2: a gain copy with its own BIAS at each swing point (0, 0.3, 0.6 and 0.65 V a side), inputs at vcmi from the stage's follower, unity-gain frequency, current, and a sleeping copy's leakage | ota2_gain, ota2_gain_swing | @@T_OTA2@@ |
 | bias | pd release from all-zero nodes, a second power-down entry and a 10 us supply ramp, loaded by two OTAs | bias_startup, bias_entry_overshoot | about 9 s |
 | clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 25 to 26 s |
 | powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | about 1.6 min |
