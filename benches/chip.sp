@@ -56,8 +56,9 @@ Crdy  ready 0 10f
 
 .control
 set num_threads=1
-* the default solver: KLU held the amplitude stage at 90 ps steps after
-* wake in some device orders (failure note 59)
+* KLU solver: the same figures as the default at 70 % of the CPU on
+* these netlists, where the stage benches stall with it (failure note 59)
+option klu
 save v(outp) v(outn) v(vcm) v(ready) v(pd) v(xdut.p2) i(vsa) i(vsd)
 tran 5n 32.3u
 wrdata wave.txt v(outp)-v(outn) v(xdut.p2) v(ready)

@@ -16,9 +16,13 @@ stage scales the staircase by G/4 and holds each level for a whole
 clock period. The unit counts round the sine to 0.105 % of full scale,
 with no trim.
 
-The macro contains a cascode current reference with a start-up branch,
-a non-overlapping two-phase clock generator, level shifters from the
-digital to the analog supply, and a sequencer in sky130_fd_sc_hd cells.
+The sine-step stage runs on a recycling folded-cascode OTA (OTA1), and
+the amplitude stage on a two-stage Miller OTA (OTA2) with a class-AB
+load and switched-capacitor common-mode control, whose inputs sit at
+vcmi, one follower voltage below vcm. The macro contains a cascode
+current reference with a start-up branch, a non-overlapping two-phase
+clock generator, level shifters from the digital to the analog supply,
+and a sequencer in sky130_fd_sc_hd cells.
 
 2. Block diagram
 ================
@@ -127,7 +131,7 @@ end of the first valid period              wake_time in section 5
 =========================================  ================================
 
 The ready times are those of the chip bench with pd released at three
-phases of clk, run outside CI at commit 6335f62 and recorded in
+phases of clk, run outside CI at commit 938c493 and recorded in
 doc/release_phases.rst.
 
 4.3 Gain code
@@ -162,16 +166,17 @@ code 7 are within the figures of drive_window in section 5. A
 capacitor left at the opposite of the sample it takes draws twice the
 charge, and the odd steps acquired that way are within the figures of
 drive_window_opposite. A capacitor left at the opposite peak, as
-another channel of the ADC may leave it, misses 1 % at the slow corner
-at the smallest level (drive_window_peak in section 5). The same capacitor acquiring late in p1, while
-the pins float, takes about a third off the level (32.6 to 32.7 %).
+another channel of the ADC may leave it, pulls the pins furthest, and
+the odd steps acquired that way are within the figures of
+drive_window_peak. The same capacitor acquiring late in p1, while
+the pins float, takes about a third off the level (32.5 to 32.6 %).
 Other acquisition windows have not been simulated.
 
 5. Electrical characteristics
 =============================
 
 The figures below come from `signoff run` of both configurations in
-.ci/run on a clean clone of commit 6810b97 on 2026-12-23. Conditions
+.ci/run on a clean clone of commit @@CI@@ on 2026-12-24. Conditions
 are code 7, references of 0.6 V differential through 1 kOhm, vcm at
 vdda / 2 and 1 pF on each pin. The corners are tt (1.8 V, 27 C), slow
 (ss, 1.7 V, -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and
@@ -185,38 +190,40 @@ The figures at each corner are listed in the following table.
 =================================================  ======================  ================  ================  ======  ============
 Figure                                             Limit                   View              tt                slow    fast
 =================================================  ======================  ================  ================  ======  ============
-Sine-step stage level error (sine_levels)          <= 0.5 % of FS          extracted         0.0938            0.1021  0.0937
-Same, 5 mismatch samples (sine_levels_mismatch)    <= 0.5 % of FS          extracted         0.0914 to 0.0987
-Amplitude code gain error (amplitude_codes)        <= 1 %                  schematic         0.124             0.163   0.134
-Same, 5 mismatch samples                           <= 1 %                  schematic         0.108 to 0.139
-Macro level error, code 7 (function_typical)       <= 0.5 % of FS          extracted stage   0.0886            0.0551  0.0865
-Fundamental, peak differential (function_corners)  1.164 to 1.236 V        extracted stage   1.2049            1.2049  1.2046
-Output rest error (rest_at_common_mode)            <= 10 mV                extracted stage   3.69              4.60    3.41
+Sine-step stage level error (sine_levels)          <= 0.5 % of FS          extracted         0.0936            0.1292  0.0939
+Same, 5 mismatch samples (sine_levels_mismatch)    <= 0.5 % of FS          extracted         0.0907 to 0.0984
+Amplitude code gain error (amplitude_codes)        <= 1 %                  schematic         0.053             0.025   0.077
+Same, 5 mismatch samples                           <= 1 %                  schematic         0.039 to 0.059
+Macro level error, code 7 (function_typical)       <= 0.5 % of FS          extracted stage   0.0891            0.0871  0.0874
+Fundamental, peak differential (function_corners)  1.164 to 1.236 V        extracted stage   1.2052            1.2050  1.2048
+Output rest error (rest_at_common_mode)            <= 10 mV                extracted stage   3.77              4.77    3.35
 Wake time (wake_time)                              <= 40 us                extracted stage   31.26             31.26   31.26
-Running power, both supplies (running_power)       <= 180 uW               extracted stage   159.8             105.8   230.7
-Power-down current of vdda, vddd 1.7 and 1.9 V     <= 200 nA (50 stretch)  extracted stage                             12.61, 12.55
+Running power, both supplies (running_power)       <= 180 uW               extracted stage   169.3             114.4   240.9
+Power-down current of vdda, vddd 1.7 and 1.9 V     <= 200 nA (50 stretch)  extracted stage                             12.78, 12.78
 Phase margin, sine-step stage                      >= 60 deg               schematic         89.0              96.6    86.9
-Phase margin, amplitude stage                      >= 60 deg               schematic         74.3              79.8    73.5
-Phase margin, common mode, worst                   >= 45 deg               schematic         81.6              81.4    82.7
+Phase margin, amplitude stage                      >= 60 deg               schematic         82.7              84.0    79.2
+Phase margin, common mode, worst                   >= 45 deg               schematic         57.2              59.0    54.7
 Bias start-up after pd release                     <= 5 us                 schematic         1.33              1.82    0.98
-Harmonics 2 to 7, worst of 32 draws (harmonics)    >= 50 dB (60 stretch)   model             64.64             64.68   64.61
-SNR, DC to 500 kHz, estimate (snr)                 >= 64 dB                model             60.98 miss        61.36 miss  59.84 miss
-Model against extracted levels (model_agreement)   <= 0.1 % of FS          model, extracted  0.0159            0.0819  0.0217
+Harmonics 2 to 7, worst of 32 draws (harmonics)    >= 50 dB (60 stretch)   model             64.69             64.72   64.68
+SNR, DC to 500 kHz, estimate (snr)                 >= 64 dB                model             62.17 miss        62.88 miss  60.87 miss
+Model against extracted levels (model_agreement)   <= 0.1 % of FS          model, extracted  0.0161            0.0803  0.0217
 Sequencer bench mismatches (sequencer_bench)       0                       RTL and routed    0
 Unknown outputs after reset (sequencer_reset)      0                       RTL and routed    0
 Routing violations (sequencer_routed)              0                       routed            0
 Worst slack, 5 % derate (sequencer_slack)          >= 0 ns                 routed            0.107
 Netlists not proven equivalent (project)           0                       routed            0
-OTA gain at vcm (project)                          >= 66 dB                schematic         72.2              71.9    71.8
-OTA gain at 0.3 and 0.6 V a side (project)         >= 60 dB                schematic         62.0              63.4    60.2
+OTA1 gain at vcm (project)                         >= 66 dB                schematic         72.2              71.9    71.8
+OTA2 gain at vcm (project)                         >= 66 dB                schematic         74.4              74.5    72.0
+OTA1 gain at 0.3 and 0.6 V a side (project)        >= 60 dB                schematic         62.0              63.4    60.2
+OTA2 gain at 0.3 and 0.6 V a side (project)        >= 60 dB                schematic         71.4              71.5    69.1
 Clock non-overlap (project)                        >= 3 ns                 schematic         7.20              8.00    6.56
 Clock advance of p1a, p2a (project)                >= 1.5 ns               schematic         10.29             12.66   8.62
-Harmonics 2 to 7 of the macro levels (project)     >= 50 dB                extracted stage   65.0              74.0    64.9
-Flat output between equal levels (project)         <= 0.5 % of FS          extracted stage   0.360             0.259   0.438
-Bias node above vdda at pd entry (project)         <= 0.1 V                schematic         0.056             0.043   0.070
-ADC acquisition in the drive window (project)      <= 1 %                  schematic         0.124             0.217   0.125
-Same, from the opposite sample (project)           <= 1 %                  schematic         0.188             0.361   0.158
-Same, from the opposite peak (project)             <= 1 %                  schematic         0.217             1.343 miss  0.158
+Harmonics 2 to 7 of the macro levels (project)     >= 50 dB                extracted stage   65.1              66.9    65.1
+Flat output between equal levels (project)         <= 0.5 % of FS          extracted stage   0.375             0.279   0.447
+Bias node above vdda at pd entry (project)         <= 0.1 V                schematic         0.056             0.045   0.070
+ADC acquisition in the drive window (project)      <= 1 %                  schematic         0.081             0.272   0.123
+Same, from the opposite sample (project)           <= 1 %                  schematic         0.102             0.273   0.161
+Same, from the opposite peak (project)             <= 1 %                  schematic         0.105             0.262   0.170
 =================================================  ======================  ================  ================  ======  ============
 
 The five mismatch samples of the stage rows run at the typical corner.
@@ -246,13 +253,13 @@ period of the whole macro in transistors.
 ======================================  ===========  ===========  ===========
 Harmonics 2 to 7 below the fundamental  tt           slow         fast
 ======================================  ===========  ===========  ===========
-model, nominal levels                   64.95 dB     64.99 dB     64.93 dB
-model, worst of 32 draws                64.64 dB     64.68 dB     64.61 dB
-chip bench, transistor levels           65.00 dB     73.95 dB     64.88 dB
+model, nominal levels                   65.01 dB     65.03 dB     65.00 dB
+model, worst of 32 draws                64.69 dB     64.72 dB     64.68 dB
+chip bench, transistor levels           65.07 dB     66.91 dB     65.07 dB
 ======================================  ===========  ===========  ===========
 
 The 7th harmonic sets every figure but the chip's at slow, where the
-4th does. It is the rounding of the unit counts, which alone gives
+3rd does. It is the rounding of the unit counts, which alone gives
 65.0 dB, and the model and the transistors agree on it within 0.1 dB
 at tt and fast. At slow the transistor levels carry errors that cancel
 part of the rounding at the 7th harmonic. The spectrum of the model's
@@ -264,7 +271,7 @@ which lowers the 7th harmonic by a further 3 dB.
 .. image:: model_spectrum.png
 
 The model's stage-1 level errors follow the extracted stage's at every
-corner, as plotted below. The largest difference, 0.082 % of FS, is at
+corner, as plotted below. The largest difference, 0.080 % of FS, is at
 slow in step 8, the first step after the polarity reverses, which the
 model treats like any other step.
 
@@ -297,24 +304,27 @@ Term (uV rms)               tt         slow       fast
 ==========================  =========  =========  =========
 summing node reset          129        105        154
 reference sampling          83         68         97
-OTA1 with its autozero      587        579        677
+OTA1 with its autozero      584        557        676
 CS sampling                 111        92         129
 CF2 reset                   84         69         98
 CH sampling                 84         69         98
-OTA2 amplifying, holding    429        403        475
-all terms                   761        729        868
-SNR, sampled                60.98 dB   61.36 dB   59.84 dB
-SNR, held                   62.04 dB   62.42 dB   60.90 dB
+OTA2 amplifying, holding    223        173        261
+all terms                   664        611        771
+SNR, sampled                62.17 dB   62.88 dB   60.87 dB
+SNR, held                   63.23 dB   63.94 dB   61.93 dB
 ==========================  =========  =========  =========
 
 The SNR misses 64 dB at every corner.
 
-The OTA terms dominate. Most of the OTA noise comes from the diodes
-of the recycling current mirrors, which multiply their noise current
-by four, and the autozero of stage 1 leaves the white part of its
-reset and transfer samples uncorrelated (failure notes 47 and 52). The
-OTA1 term grows with the noise gain of each step, so the peak steps
-are the noisiest.
+OTA1 dominates. Most of its noise comes from the diodes of the
+recycling current mirrors, which multiply their noise current by four,
+and the autozero of stage 1 leaves the white part of its reset and
+transfer samples uncorrelated (failure notes 47 and 52). The OTA1 term
+grows with the noise gain of each step, so the peak steps are the
+noisiest. OTA2 alone gives 166, 137 and 190 uV amplifying and 147, 103
+and 177 uV holding at tt, slow and fast, within the plan's budget of
+200 and 180 uV at fast, but its input pair gives only 21 to 39 % of its
+noise in the loop bench (failure note 62).
 
 8. Power-down
 =============
@@ -386,11 +396,12 @@ each with its failure note.
 
 * snr, the noise estimate of section 7 as the ADC samples the output,
   at every corner (failure notes 47 and 52).
-* ota_gain_swing of the project at the crossing of the fast process at
-  85 C with vdda 1.7 V, 39.6 dB against 60 dB, run outside CI
-  (doc/crossings.rst, failure note 44).
-* sine_levels_mismatch at the slow corner, one of five samples at
-  0.501 % of FS against 0.5 %, run outside CI (failure note 45).
-* drive_window_peak of the project at the slow corner, 1.343 %
-  against 1 % (failure note 56).
+* ota_gain_swing of the project, which judges OTA1 at 0.3 and 0.6 V a
+  side, at the crossing of the fast process at 85 C with vdda 1.7 V,
+  39.6 dB against 60 dB, run outside CI (doc/crossings.rst, failure
+  note 44). OTA1 swings at most about 0.35 V a side in its stage.
+* sine_levels_mismatch at the slow corner, run outside CI (failure
+  note 45).
+* The input pair's share of the OTA2 noise, 21 to 39 % against at
+  least half (failure note 62).
 * The CPU budget of the benches and of CI (failure note 46).

@@ -793,9 +793,19 @@ end of wake onward, with no oscillation on any node. The same devices
 written flat at the end of the stage ran in 10 s for 3 us, and flat
 after the OTA2 instance again stalled, so it depended on the order of
 the matrix; an ideal source for vcmi or the default solver ran in
-about 10 s. The benches that hold the amplitude stage (ampstage, drive,
-chip and powerdown) now use the default solver. The ampstage bench at
-slow took 105 s against 90 s with KLU on the recycling OTA.
+about 10 s. The ampstage bench at slow took 105 s with the default
+solver against 90 s with KLU on the recycling OTA. On the netlists of
+commit 3a7ec50 KLU stalled again, in the ampstage bench at slow and the
+drive bench at every corner (over 6 min of CPU where 2.5 min suffice),
+while the chip bench ran at all three corners in 1,788 s of CPU and
+622 s of wall time, three runs at once, against 2,536 s of wall time
+for the same runs with the default solver in the CI of commit 3a7ec50,
+and gave the same figures (`signoff sim`, 2026-12-24). The powerdown
+bench, with the macro asleep, took 172 s with KLU against 334 s at
+fast, with 12.78 and 12.83 nA against 12.78 and 12.78 nA. The ampstage
+and drive benches therefore use the default solver and the chip and
+powerdown benches keep KLU; a later change of the netlists can bring
+the stall back there, and it shows as a run far longer than usual.
 
 60. OTA2 Miller capacitor at 0.83 pF
 ====================================
@@ -847,3 +857,17 @@ of 24 units of 4 um at l = 0.5 um, in deep weak inversion, puts vcmi at
 0.52 V there and gave 69.0 and 63.8 dB on a copy of that run; at the
 slow corner vcmi stays low enough for the tail. Commit 938c493 carries
 it, and the crossings are rerun on it (doc/crossings.rst).
+
+64. Stage-1 level error at slow with OTA2 in stage 2
+====================================================
+
+With OTA2 in the amplitude stage, sine_levels at the slow corner rose
+from 0.102 to 0.129 % of FS (CI runs of commits 6810b97 and 3a7ec50),
+and at tt and fast it stayed at 0.094 %. The sinestep bench loads stage
+1 with the amplitude stage, whose CS plates now sit between v1 and
+vcmi, and at slow OTA2's input common mode moves by about 0.1 V between
+the phases, so each CS group takes a common-mode charge from stage 1
+as it starts to sample. That cause is likely but was not confirmed by
+a run; the row is met with a wide margin, and sine_levels_mismatch at
+slow, run outside CI, moved from 0.501 to 0.502 % in its worst sample
+(failure note 45).

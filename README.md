@@ -94,7 +94,7 @@ clamped to vcm.
 ## 4. Results
 
 The figures below come from the `signoff run` of both configurations
-in .ci/run on a clean clone of commit 6810b97 on 2026-12-23, on one
+in .ci/run on a clean clone of commit @@CI@@ on 2026-12-24, on one
 machine with eight cores. The datasheet, doc/datasheet.rst, gives the
 same figures with the timing, noise and spectrum behind them. The
 sine-step stage is simulated from its extracted layout in every bench
@@ -108,25 +108,25 @@ limits are the specification's.
 
 | Row | Limit | View | tt | slow | fast |
 |---|---|---|---|---|---|
-| sine_levels (% of FS) | at most 0.5 | extracted | 0.0938 | 0.1021 | 0.0937 |
-| sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | extracted | 0.0914 to 0.0987 | | |
-| amplitude_codes (%) | at most 1 | schematic | 0.1236 | 0.1630 | 0.1339 |
-| amplitude_codes_mismatch, 5 samples (%) | at most 1 | schematic | 0.1077 to 0.1387 | | |
-| function_typical (% of FS) | at most 0.5 | extracted stage | 0.0886 | | |
-| chip level error, every corner (% of FS) | information | extracted stage | 0.0886 | 0.0551 | 0.0865 |
-| function_corners (V) | 1.164 to 1.236 | extracted stage | 1.2049 | 1.2049 | 1.2046 |
-| rest_at_common_mode (mV) | at most 10 | extracted stage | 3.69 | 4.60 | 3.41 |
+| sine_levels (% of FS) | at most 0.5 | extracted | 0.0936 | 0.1292 | 0.0939 |
+| sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | extracted | 0.0907 to 0.0984 | | |
+| amplitude_codes (%) | at most 1 | schematic | 0.0534 | 0.0249 | 0.0767 |
+| amplitude_codes_mismatch, 5 samples (%) | at most 1 | schematic | 0.0389 to 0.0593 | | |
+| function_typical (% of FS) | at most 0.5 | extracted stage | 0.0891 | | |
+| chip level error, every corner (% of FS) | information | extracted stage | 0.0891 | 0.0871 | 0.0874 |
+| function_corners (V) | 1.164 to 1.236 | extracted stage | 1.2052 | 1.2050 | 1.2048 |
+| rest_at_common_mode (mV) | at most 10 | extracted stage | 3.77 | 4.77 | 3.35 |
 | wake_time (us) | at most 40 | extracted stage | 31.26 | 31.26 | 31.26 |
-| running_power (uW) | at most 180 | extracted stage | 159.8 | | |
-| powerdown_current, vddd 1.7 and 1.9 V (nA) | at most 200 | extracted stage | | | 12.6 |
-| powerdown_current_stretch (nA) | at most 50 (stretch) | extracted stage | | | 12.6 |
+| running_power (uW) | at most 180 | extracted stage | 169.3 | | |
+| powerdown_current, vddd 1.7 and 1.9 V (nA) | at most 200 | extracted stage | | | 12.8 |
+| powerdown_current_stretch (nA) | at most 50 (stretch) | extracted stage | | | 12.8 |
 | stability_sinestep (deg) | at least 60 | schematic | 89.0 | 96.6 | 86.9 |
-| stability_amplitude (deg) | at least 60 | schematic | 74.3 | 79.8 | 73.5 |
-| stability_common_mode (deg) | at least 45 | schematic | 81.6 | 81.4 | 82.7 |
+| stability_amplitude (deg) | at least 60 | schematic | 82.7 | 84.0 | 79.2 |
+| stability_common_mode (deg) | at least 45 | schematic | 57.2 | 59.0 | 54.7 |
 | bias_startup, release and supply ramp (us) | at most 5 | schematic | 1.33, 0 | 1.82, 0 | 0.98, 0 |
-| harmonics, worst of 32 draws (dB) | at least 50 (60 stretch) | model | 64.64 | 64.68 | 64.61 |
-| snr, DC to 500 kHz, estimate, worse of sampled and held (dB) | at least 64 | model | 60.98 (miss) | 61.36 (miss) | 59.84 (miss) |
-| model_agreement (% of FS) | at most 0.1 | model, extracted | 0.0159 | 0.0819 | 0.0217 |
+| harmonics, worst of 32 draws (dB) | at least 50 (60 stretch) | model | 64.69 | 64.72 | 64.68 |
+| snr, DC to 500 kHz, estimate, worse of sampled and held (dB) | at least 64 | model | 62.17 (miss) | 62.88 (miss) | 60.87 (miss) |
+| model_agreement (% of FS) | at most 0.1 | model, extracted | 0.0161 | 0.0803 | 0.0217 |
 | sequencer_bench, sequencer_reset | 0, 0 | RTL and routed gates | 0, 0 | | |
 | sequencer_routed, sequencer_slack | 0, at least 0 ns | routed | 0, 0.107 ns | | |
 
@@ -139,7 +139,7 @@ following table.
 | drc | no violation in the kit's KLayout deck (one thread) and in Magic | no violation |
 | lvs | match | 710 devices and 24 ports match |
 | pex | capacitance only | 8,374 fF of wiring |
-| sine_levels on the extracted stage (% of FS) | at most 0.5 at every corner | 0.0939, 0.1022 and 0.0937 at tt, slow and fast |
+| sine_levels on the extracted stage (% of FS) | at most 0.5 at every corner | 0.0936, 0.1293 and 0.0939 at tt, slow and fast |
 | planted fault layout_cf3_unit | caught | caught by lvs |
 
 The project adds rows of its own for plan targets and review cases, in
@@ -147,16 +147,18 @@ the same run.
 
 | Row | Limit | View | tt | slow | fast |
 |---|---|---|---|---|---|
-| ota_gain (dB) | at least 66 | schematic | 72.2 | 71.9 | 71.8 |
-| ota_gain_swing (dB) | at least 60 | schematic | 62.0 | 63.4 | 60.2 |
+| ota_gain, OTA1 (dB) | at least 66 | schematic | 72.2 | 71.9 | 71.8 |
+| ota2_gain (dB) | at least 66 | schematic | 74.4 | 74.5 | 72.0 |
+| ota_gain_swing, OTA1 (dB) | at least 60 | schematic | 62.0 | 63.4 | 60.2 |
+| ota2_gain_swing (dB) | at least 60 | schematic | 71.4 | 71.5 | 69.1 |
 | clock_gap (ns) | at least 3 | schematic | 7.20 | 8.00 | 6.56 |
 | clock_advance (ns) | at least 1.5 | schematic | 10.29 | 12.66 | 8.62 |
-| chip_harmonics, harmonics 2 to 7 of the chip levels (dB) | at least 50 | extracted stage | 65.0 | 74.0 | 64.9 |
-| flat_output (% of FS) | at most 0.5 | extracted stage | 0.360 | 0.259 | 0.438 |
-| bias_entry_overshoot (V) | at most 0.1 | schematic | 0.056 | 0.043 | 0.070 |
-| drive_window, ADC acquisition in the last 100 ns of p2 (%) | at most 1 | schematic | 0.124 | 0.217 | 0.125 |
-| drive_window_opposite, the same from the opposite sample (%) | at most 1 | schematic | 0.188 | 0.361 | 0.158 |
-| drive_window_peak, the same from the opposite peak (%) | at most 1 | schematic | 0.217 | 1.343 (miss) | 0.158 |
+| chip_harmonics, harmonics 2 to 7 of the chip levels (dB) | at least 50 | extracted stage | 65.1 | 66.9 | 65.1 |
+| flat_output (% of FS) | at most 0.5 | extracted stage | 0.375 | 0.279 | 0.447 |
+| bias_entry_overshoot (V) | at most 0.1 | schematic | 0.056 | 0.045 | 0.070 |
+| drive_window, ADC acquisition in the last 100 ns of p2 (%) | at most 1 | schematic | 0.081 | 0.272 | 0.123 |
+| drive_window_opposite, the same from the opposite sample (%) | at most 1 | schematic | 0.102 | 0.273 | 0.161 |
+| drive_window_peak, the same from the opposite peak (%) | at most 1 | schematic | 0.105 | 0.262 | 0.170 |
 | sequencer_equivalence, netlists not proven equivalent | 0 | synthesised and routed | 0 | | |
 
 Each planted fault is a patch in tests/faults that `signoff run`
@@ -166,43 +168,48 @@ as the following table shows.
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_no_startup | the start-up injector of BIAS drives an unconnected net | bias_startup, 10 to 19 us against 5 us |
-| ampstage_cf_two_units | CF of the amplitude stage takes the two-unit bundle | harmonics of the model, 17.5 to 19.9 dB against 50 dB |
+| ampstage_cf_two_units | CF of the amplitude stage takes the two-unit bundle | harmonics of the model, 17.7 to 20.7 dB against 50 dB |
 | layout_cf3_unit | one unit of the p half's 7-unit group drawn into the n half's 127-unit group | lvs of the drawn stage |
 | seq_pol_early | pol reversed one step early in the RTL | sequencer_bench, 2,340 mismatches |
 
 The chip bench simulates the sequencer's synthesised gate netlist as
 logic, in Icarus through ngspice's d_cosim bridge, with the kit's
 cells at its pins (failure note 22). Its worst harmonic of the
-first-period levels is the 7th at tt and fast and the 4th at slow. The
+first-period levels is the 7th at tt and fast and the 3rd at slow. The
 chip output at the typical corner is plotted in doc/chip_tt.png, drawn
 by `python3 -m daysine.plot` from the same run's chip folder at tt
 (`make chip` draws it from a run of its own).
 
 The stage-level figures against the plan's targets were read from the
-same run's logs: OTA unity-gain frequency 14.8 MHz into 3 pF at tt and
-11.8 MHz at slow (the plan's target is 10 MHz, which is not a row),
-OTA1 supply current 41.8 uA and OTA2 35.7 uA at tt.
+same run's logs: OTA1 unity-gain frequency 14.8 MHz into 3 pF at tt and
+11.8 MHz at slow, OTA2 14.0 and 11.4 MHz (the plan's target is 10 MHz,
+which is not a row), OTA1 supply current 41.8 uA and OTA2 45.3 uA at
+tt, with vcmi at 0.37, 0.50 and 0.61 V at slow, tt and fast.
 
 Some runs fall outside CI and are recorded with their commit:
 
 * The five mismatch samples of the stage rows run at tt in CI. At the
-  slow corner (`signoff sim --samples 5`, 2026-12-23, commit f866d1d)
-  the extracted sinestep bench gave 0.102 % of FS nominal and 0.063 to
-  0.501 % over the samples, so one sample misses 0.5 % (failure note
-  45, on the pending list). The ampstage bench gave 0.163 % nominal and
-  0.138 to 0.320 % over its samples at commit 6335f62, before the pin
-  clamp was widened. Neither was rerun since.
+  slow corner (`signoff sim --samples 5`, 2026-12-24, commit 3a7ec50)
+  the extracted sinestep bench gave 0.129 % of FS nominal and 0.110 to
+  0.502 % over the samples, so one sample misses 0.5 % (failure note
+  45, on the pending list); at commit f866d1d, with the recycling OTA
+  in the amplitude stage, it gave 0.102 and 0.063 to 0.501 %. The
+  ampstage bench gave 0.163 % nominal and 0.138 to 0.320 % over its
+  samples at commit 6335f62, on the recycling OTA, and was not rerun
+  on OTA2.
 * `make crossings` runs each block bench at the specification's
   crossings of supply, temperature, passives and unequal supplies and
-  writes doc/crossings.rst. Its last run, at commit 71d3e24 with six
-  simulations at once, took 10 min of wall time and 54.0 CPU-min. One
-  project row misses there, ota_gain_swing at ff, 85 C and 1.7 V
-  (failure note 44, on the pending list).
+  writes doc/crossings.rst. Its last run, at commit 938c493 with five
+  simulations at once, took 15.4 min of wall time and 71.4 CPU-min.
+  One project row misses there, ota_gain_swing of OTA1 at ff, 85 C and
+  1.7 V (failure note 44, on the pending list). OTA2 meets ota2_gain
+  and ota2_gain_swing at every crossing, 69.0 and 63.8 dB at the
+  lowest, and the amplitude stage gives 0.025 to 0.132 %.
 * `make release` runs the chip bench with pd released in the clk high
   phase and 2 ns before and after a rising edge, and writes
-  doc/release_phases.rst. In its run at commit f866d1d every release
-  met every row, with ready 15.5 to 16.5 us after the release. It was
-  not rerun after the vcm decoupling and the pin clamp changed.
+  doc/release_phases.rst. In its run at commit 938c493, at the same
+  time as the crossings, every release met every row, with ready 15.5
+  to 16.5 us after the release.
 
 ### 4.1 Layout
 
@@ -216,13 +223,13 @@ and their centroids lie 0.5 to 9.9 um from it (datasheet, section 9).
 The
 following table compares the schematic and the extracted stage in the
 sinestep bench. The extracted figures are those of the run above, and
-the schematic ones come from `signoff sim --schematic` at commit
-f866d1d, which has the same netlists.
+the schematic ones come from `signoff sim --schematic` on 2026-12-24 at
+commit 3a7ec50, which has the same netlists.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| level error, schematic (% of FS) | 0.0981 | 0.1145 | 0.0990 |
-| level error, extracted (% of FS) | 0.0939 | 0.1021 | 0.0936 |
+| level error, schematic (% of FS) | 0.0975 | 0.1199 | 0.0993 |
+| level error, extracted (% of FS) | 0.0936 | 0.1293 | 0.0939 |
 
 The stage covers 120,081 um^2 and carries 8,374 fF of extracted wiring
 capacitance. Its layout is plotted in doc/layout.png, made by
@@ -402,7 +409,28 @@ bench, the flow and the sequencer bench) came to about 29 CPU-min by
 their run times, against 92.2 CPU-min for the whole run at commit
 5203377 before them.
 
-The benches that this tree changed were run side by side on one
+The benches that OTA2 changed were run side by side on one machine on
+2026-12-24, on commit 31767e1 (the recycling OTA in both stages) and on
+the netlists and benches of commit @@CI@@, the two trees at the same
+time, one bench at one corner by `signoff sim` with one thread. The
+following table gives the user time of one run, by /usr/bin/time.
+
+| Bench | Runs in CI | 31767e1 (s) | @@CI@@ (s) |
+|---|---|---|---|
+| chip, a run at tt (KLU in both) | 3 | 519 | 527 |
+| model, a run at tt | 3, and 3 for the planted fault | 234 | 258 |
+| ampstage, a run at tt | 8 | 93 | 114 (default solver) |
+| drive, a run at tt | 3 | 118 | 153 (default solver) |
+| powerdown, both vddd runs at fast | 2 | 174 | 172 (KLU), 334 with the default solver |
+| loop, a run at tt | 3 | 5 | 6 |
+| ota, a run at tt | 3 | 7 | 7 |
+| ota2, a run at tt | 3 | | 6 (new bench) |
+
+The new tree costs about 8 CPU-min more in CI, most of it in the
+ampstage and drive benches, which lost KLU (failure note 59), and in
+the model, whose OTA2 copy and noise deck are larger.
+
+The benches that the previous tree changed were run side by side on one
 machine on 2026-12-23, on commit d878bbb and on the netlists and
 benches of commit 6810b97, the two trees at the same time, one bench at one corner by `signoff sim` with one thread.
 The following table gives the user time of one run, by
