@@ -176,7 +176,7 @@ Other acquisition windows have not been simulated.
 =============================
 
 The figures below come from `signoff run` of both configurations in
-.ci/run on a clean clone of commit @@CI@@ on 2026-12-24. Conditions
+.ci/run on a clean clone of commit 0575a65 on 2026-12-24. Conditions
 are code 7, references of 0.6 V differential through 1 kOhm, vcm at
 vdda / 2 and 1 pF on each pin. The corners are tt (1.8 V, 27 C), slow
 (ss, 1.7 V, -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and
@@ -194,12 +194,12 @@ Sine-step stage level error (sine_levels)          <= 0.5 % of FS          extra
 Same, 5 mismatch samples (sine_levels_mismatch)    <= 0.5 % of FS          extracted         0.0907 to 0.0984
 Amplitude code gain error (amplitude_codes)        <= 1 %                  schematic         0.053             0.025   0.077
 Same, 5 mismatch samples                           <= 1 %                  schematic         0.039 to 0.059
-Macro level error, code 7 (function_typical)       <= 0.5 % of FS          extracted stage   0.0891            0.0871  0.0874
+Macro level error, code 7 (function_typical)       <= 0.5 % of FS          extracted stage   0.0890            0.0871  0.0874
 Fundamental, peak differential (function_corners)  1.164 to 1.236 V        extracted stage   1.2052            1.2050  1.2048
 Output rest error (rest_at_common_mode)            <= 10 mV                extracted stage   3.77              4.77    3.35
 Wake time (wake_time)                              <= 40 us                extracted stage   31.26             31.26   31.26
 Running power, both supplies (running_power)       <= 180 uW               extracted stage   169.3             114.4   240.9
-Power-down current of vdda, vddd 1.7 and 1.9 V     <= 200 nA (50 stretch)  extracted stage                             12.78, 12.78
+Power-down current of vdda, vddd 1.7 and 1.9 V     <= 200 nA (50 stretch)  extracted stage                             12.78, 12.83
 Phase margin, sine-step stage                      >= 60 deg               schematic         89.0              96.6    86.9
 Phase margin, amplitude stage                      >= 60 deg               schematic         82.7              84.0    79.2
 Phase margin, common mode, worst                   >= 45 deg               schematic         57.2              59.0    54.7

@@ -94,7 +94,7 @@ clamped to vcm.
 ## 4. Results
 
 The figures below come from the `signoff run` of both configurations
-in .ci/run on a clean clone of commit @@CI@@ on 2026-12-24, on one
+in .ci/run on a clean clone of commit 0575a65 on 2026-12-24, on one
 machine with eight cores. The datasheet, doc/datasheet.rst, gives the
 same figures with the timing, noise and spectrum behind them. The
 sine-step stage is simulated from its extracted layout in every bench
@@ -112,8 +112,8 @@ limits are the specification's.
 | sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | extracted | 0.0907 to 0.0984 | | |
 | amplitude_codes (%) | at most 1 | schematic | 0.0534 | 0.0249 | 0.0767 |
 | amplitude_codes_mismatch, 5 samples (%) | at most 1 | schematic | 0.0389 to 0.0593 | | |
-| function_typical (% of FS) | at most 0.5 | extracted stage | 0.0891 | | |
-| chip level error, every corner (% of FS) | information | extracted stage | 0.0891 | 0.0871 | 0.0874 |
+| function_typical (% of FS) | at most 0.5 | extracted stage | 0.0890 | | |
+| chip level error, every corner (% of FS) | information | extracted stage | 0.0890 | 0.0871 | 0.0874 |
 | function_corners (V) | 1.164 to 1.236 | extracted stage | 1.2052 | 1.2050 | 1.2048 |
 | rest_at_common_mode (mV) | at most 10 | extracted stage | 3.77 | 4.77 | 3.35 |
 | wake_time (us) | at most 40 | extracted stage | 31.26 | 31.26 | 31.26 |
@@ -294,24 +294,24 @@ The source tree is laid out as follows.
 
 Each bench is a plain ngspice deck in benches/, run by `signoff` at
 each corner with one thread. The times are the wall times of each run
-in the CI run of commit 26f7976, with up to eight runs sharing eight
+in the CI run of commit 0575a65, with up to eight runs sharing eight
 cores.
 
 | Bench | Contents | Rows | Time a run |
 |---|---|---|---|
-| sinestep | stage 1, extracted, with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, the first period after a 1 us wake | sine_levels, sine_levels_mismatch | 4.1 to 5.0 min |
-| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.5 to 1.8 min |
-| drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1, and a second pair that acquires the odd steps from the opposite of each sample and, in a second period, from the opposite peak | drive_window, drive_window_opposite, drive_window_peak | @@T_DRIVE@@ |
-| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 4 to 9 s |
-| ota | OTA1: open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 6 to 7 s |
-| ota2 | OTA2: a gain copy with its own BIAS at each swing point (0, 0.3, 0.6 and 0.65 V a side), inputs at vcmi from the stage's follower, unity-gain frequency, current, and a sleeping copy's leakage | ota2_gain, ota2_gain_swing | @@T_OTA2@@ |
-| bias | pd release from all-zero nodes, a second power-down entry and a 10 us supply ramp, loaded by two OTAs | bias_startup, bias_entry_overshoot | about 9 s |
-| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 25 to 26 s |
+| sinestep | stage 1, extracted, with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, the first period after a 1 us wake | sine_levels, sine_levels_mismatch | 2.7 to 3.6 min |
+| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.7 to 1.9 min |
+| drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1, and a second pair that acquires the odd steps from the opposite of each sample and, in a second period, from the opposite peak | drive_window, drive_window_opposite, drive_window_peak | 2.6 to 2.9 min |
+| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 6 to 8 s |
+| ota | OTA1: open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 6 to 8 s |
+| ota2 | OTA2: a gain copy with its own BIAS at each swing point (0, 0.3, 0.6 and 0.65 V a side), inputs at vcmi from the stage's follower, unity-gain frequency, current, and a sleeping copy's leakage | ota2_gain, ota2_gain_swing | 5 to 17 s |
+| bias | pd release from all-zero nodes, a second power-down entry and a 10 us supply ramp, loaded by two OTAs | bias_startup, bias_entry_overshoot | 9 to 10 s |
+| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 25 to 28 s |
 | powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | about 1.6 min |
-| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, chip_harmonics, flat_output | 8.7 to 9.9 min |
-| model | command `python3 -m daysine.model`: benches/model_blocks.sp, benches/model_noise.sp on the extracted stage and the amplitude stage, then the sinestep deck on the extracted stage, then the model | harmonics, snr, model_agreement | 3.9 to 4.5 min |
-| seqbench | command scripts/seqbench.sh, no corner, on the RTL and the routed netlist | sequencer_bench, sequencer_reset | about 1.1 min |
-| seqflow | command scripts/seqflow.sh, no corner | sequencer_routed, sequencer_slack, sequencer_equivalence | about 1.2 min |
+| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, chip_harmonics, flat_output | 9.9 to 10.5 min |
+| model | command `python3 -m daysine.model`: benches/model_blocks.sp, benches/model_noise.sp on the extracted stage and the amplitude stage, then the sinestep deck on the extracted stage, then the model | harmonics, snr, model_agreement | 4.8 to 5.8 min |
+| seqbench | command scripts/seqbench.sh, no corner, on the RTL and the routed netlist | sequencer_bench, sequencer_reset | about 1.2 min |
+| seqflow | command scripts/seqflow.sh, no corner | sequencer_routed, sequencer_slack, sequencer_equivalence | about 1.3 min |
 
 The model bench runs once at each corner with the extracted stage as
 its cell. benches/model_blocks.sp gives OTA1 and OTA2 at their BIAS
@@ -385,14 +385,19 @@ netlists not proven equivalent. One run took 79 s of user time and
 on 2026-12-23 at commit 8897efe.
 
 The whole CI (.ci/run on a clean clone with an empty HOME, with `make
-test` and its `signoff run` of both configurations) took 28.0 min of
-wall time and 129.9 CPU-min (7,696 s user and 100 s system, by
-/usr/bin/time) on eight cores on 2026-12-23, at commit 6810b97. The
-sign-off rows of daysine.toml took 15.8 min, its planted faults
-8.8 min and the drawn stage's configuration about 3.3 min, and the
-three chip runs took 10.1 to 10.8 min each, the longest path. The
-wall time meets the 30 min aimed at and the CPU misses the 120 CPU-min,
-which stays on the pending list. An hour earlier the same machine ran
+test` and its `signoff run` of both configurations) took 28.4 min of
+wall time and 128.4 CPU-min (7,605 s user and 100 s system, by
+/usr/bin/time) on eight cores on 2026-12-24, at commit 0575a65. The
+sign-off rows of daysine.toml took 15.3 min, its planted faults
+9.8 min and the drawn stage's configuration about 3.2 min, and the
+three chip runs took 9.9 to 10.5 min each, the longest path. The wall
+time meets the 30 min aimed at and the CPU misses the 120 CPU-min,
+which stays on the pending list. The CI of commit 3a7ec50 earlier that
+day, with the chip and powerdown benches on the default solver, took
+31.8 min and 138.7 CPU-min on the same machine (failure note 59).
+
+On 2026-12-23 the CI took 28.0 min and 129.9 CPU-min at commit 6810b97,
+on the recycling OTA in both stages. An hour before that the same machine ran
 the CI of commit 2a51822, without the drive bench's second period, in
 32.2 min and 141.9 CPU-min, so its speed varies by about a tenth
 between runs. Earlier on the same day the CI took 39.0 min and
@@ -411,11 +416,11 @@ their run times, against 92.2 CPU-min for the whole run at commit
 
 The benches that OTA2 changed were run side by side on one machine on
 2026-12-24, on commit 31767e1 (the recycling OTA in both stages) and on
-the netlists and benches of commit @@CI@@, the two trees at the same
+the netlists and benches of commit 0575a65, the two trees at the same
 time, one bench at one corner by `signoff sim` with one thread. The
 following table gives the user time of one run, by /usr/bin/time.
 
-| Bench | Runs in CI | 31767e1 (s) | @@CI@@ (s) |
+| Bench | Runs in CI | 31767e1 (s) | 0575a65 (s) |
 |---|---|---|---|
 | chip, a run at tt (KLU in both) | 3 | 519 | 527 |
 | model, a run at tt | 3, and 3 for the planted fault | 234 | 258 |
@@ -443,8 +448,8 @@ The following table gives the user time of one run, by
 | ampstage, a run at tt | 8 | 95 | 97 |
 | drive, a run at tt | 3 | 73 | 125 (two periods, second capacitor pair) |
 | powerdown, both vddd runs at fast | 2 | 180 | 177 |
-| seqbench | 1, and 1 for the planted fault | 2 | 89 (routed netlist from the flow) |
-| seqflow | 1 | 85 | 94 (with the equivalence proof) |
+| seqbench | 1, and 1 for the planted fault | 2 | about 1.2 min |
+| seqflow | 1 | 85 | about 1.3 min |
 
 The new tree costs about 4 CPU-min more in CI, most of it in the
 sequencer bench, the drive bench and the model.
