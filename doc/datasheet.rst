@@ -324,7 +324,8 @@ grows with the noise gain of each step, so the peak steps are the
 noisiest. OTA2 alone gives 166, 137 and 190 uV amplifying and 147, 103
 and 177 uV holding at tt, slow and fast, within the plan's budget of
 200 and 180 uV at fast, but its input pair gives only 21 to 39 % of its
-noise in the loop bench (failure note 62).
+noise in the loop bench, with its drivers, nulling resistors and sinks
+giving the rest (failure note 62).
 
 8. Power-down
 =============

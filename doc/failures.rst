@@ -834,15 +834,33 @@ drive_window_peak at slow was 0.24 % on a copy of the drive deck
 
 The Daysine architecture (section 6) asks that the input pair give at
 least half of the OTA output noise in .noise. In the loop bench's
-.noise (`signoff sim` at tt, slow and fast on 2026-12-24, commit 938c493) the pair gives 21 to 26 % of the
-hold noise and 34 to 39 % of the amplify noise, the drivers 21 to 25
-and 13 to 15 %, and the first-stage sinks 17 to 19 and 25 to 30 %. The
-sinks are long and at high overdrive, but their gm is still about a
-third of the pair's, and in hold the drivers' noise reaches the pin
-over the whole hold bandwidth. The OTA2 terms of the model meet the plan's budget at
-fast (189.5 uV amplifying and 177.2 uV holding in the model bench on the
-netlists of commit 930910f, against 200 and 180 uV). No change has been run
-yet; the share stays on the pending list.
+.noise (`signoff sim` at tt, slow and fast on 2026-12-24, commit
+938c493) the pair gives 21 to 26 % of the hold noise and 34 to 39 % of
+the amplify noise. At fast, counted per device, the hold noise is 26 %
+pair, 24 % drivers, 20 % nulling resistors, 16 % first-stage sinks and
+the rest output gates and loads, and the amplify noise 38 % pair, 24 %
+sinks, 14 % drivers and 14 % nulling resistors. The OTA2 terms of the
+model meet the plan's budget at fast (190 uV amplifying and 177 uV
+holding in the CI run of commit 0575a65, against 200 and 180 uV).
+
+Three changes were run in the loop bench at fast on copies of commit
+9f5cdb9 (2026-12-24), none kept:
+
+* sinks of 0.42 um by 20 um in place of 0.5 by 16 (two thirds of the
+  gm): 27 % in hold and 41 % in amplify, with the common-mode margin
+  down from 54.7 to 49.2 deg;
+* an input pair twice as wide, nearer weak inversion: 26 and 37 %;
+* both: 26 and 39 %.
+
+In hold, the drivers' and the nulling resistors' noise reaches the pin
+over the whole loop bandwidth through the Miller capacitors, and only
+a larger gm of the pair against its Miller capacitor makes the pair's
+share grow. That takes tail current: with the pair near weak inversion,
+twice the gm is twice the tail, about 30 uW more at tt, against 169.3
+uW now and 180 uW allowed. A smaller nulling resistor
+costs the phase margin that the drive window needs (failure note 61).
+The share stays on the pending list as out of reach within the power
+limit.
 
 63. OTA2 gain at ff, 85 C and 1.7 V
 ===================================
