@@ -10,16 +10,17 @@ daysine bias bench
 * Bias with its loads
 * ------------------------------------------------------------------
 * pd reaches the bias through its shifter, as in the macro. ib1 feeds
-* the ibias pin of daysine_ota and ib2 that of daysine_ota2, each on in
-* unity gain with hold high, through a 0 V source outside that reads the
-* current. The OTAs
-* and the shifter have a supply of their own, so that the bias supply
-* current is read alone.
+* the ibias pin of daysine_ota and ib2 that of daysine_ota2 with its vcmi
+* follower, each OTA on in unity gain with hold high, through a 0 V
+* source outside that reads the current. The OTAs and the shifter have a
+* supply of their own, so that the bias supply current is read alone.
 .subckt biasload pdd vddbias vddota vddd vcm ib1 ib2 ia1 ia2 vss
 Xlspd  pdd pd pdb vddd vddota vss daysine_lshift
 Xbias  ib1 ib2 pd pdb vddbias vss daysine_bias
 Xota1  o1p o1n o1p o1n vcm ia1 vddota 0 0 vddota vddota 0 0 vddota vddota vss daysine_ota
 Xota2  o2p o2n o2p o2n vcm ia2 vddota 0 0 vddota vddota 0 0 vddota vddota vss daysine_ota2
+* the amplitude stage's vcmi follower, whose sink mirrors the same pin
+Xvci2  vcm vcmi2 ia2 vddota vss daysine_vcmi
 * wire from the bias to each OTA
 Cwib1  ia1 vss 20f
 Cwib2  ia2 vss 20f

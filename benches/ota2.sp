@@ -14,7 +14,7 @@ ota2 open-loop figures of the amplitude-stage OTA
 * ------------------------------------------------------------------
 * Gain copy
 * ------------------------------------------------------------------
-* pd reaches BIAS through its shifter, as in the macro. ib1 feeds a copy
+* pd reaches BIAS and OTA2 through its shifter, as in the macro. ib1 feeds a copy
 * of the OTA1 input it has in the macro, the two-unit diode, and ib2 this
 * copy of OTA2 in p1 with hold low. The inverting 1 GOhm network places
 * the outputs at the point set by id, and the open-loop gain is the ratio
@@ -39,8 +39,7 @@ rgip   gip    ip   1g
 rgin   gin    in   1g
 rfbp   op     ip   1g
 rfbn   on     in   1g
-Xo     ip in op on vcm ib2 vdd vss vss vdd vss vdd pd pdb vdd vss daysine_ota2
-Xpdb   pd pdb vdd vss daysine_ota2_inv
+Xo     ip in op on vcm ib2 vdd vss vss vdd vss vdd pda pdab vdd vss daysine_ota2
 clp    op     vss  3p
 cln    on     vss  3p
 bcm    scm    vss  v = v(xo.vrep) + (v(op) + v(on))/2 - v(vcm)
@@ -50,12 +49,6 @@ bgn    sgn    vss  v = v(xo.vbp)
 rgp    sgp    xo.gp  1g
 rgn    sgn    xo.gn  1g
 .ends ota2copy
-
-* pdb for the copy from pd, as the macro's shifter gives both
-.subckt daysine_ota2_inv a y vdd vss
-XP     y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN     y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends daysine_ota2_inv
 
 * ------------------------------------------------------------------
 * Supplies, common mode and the copies
@@ -69,8 +62,11 @@ vdd0   vd0    0  {vdd}
 vddpd  vdpd   0  {vdd}
 vcmsrc vcmx   0  {vdd/2}
 rcm    vcmx   vcm  100
-vlo    lo     0  0
-vpd    pdhi   0  {vddd}
+* pd through the 1 kOhm of its pin, low for the running copies
+vlo    lox    0  0
+rlo    lox    lo  1k
+vpd    pdhix  0  {vddd}
+rpdh   pdhix  pdhi 1k
 
 * id = -2 s places each output s from vcm: 0, 0.3, 0.6 and 0.65 V a
 * side, the last one the swing edge at vdda = 1.7 V (0.2 V and 1.5 V)

@@ -781,7 +781,8 @@ With the tail at 28 units, the common-mode loop of OTA2 crossed at
 bench, 2026-12-24). Four sensing capacitors in place of six gave
 43.7 deg. A 12-unit Cu1 capacitor from the control node to vdda, which
 divides the sensed step, gave 51.8 deg at fast, and with the Miller
-zero of failure note 61 the margin is 54.9 deg at fast.
+zero of failure note 61 the margin is 54.7 deg at fast (CI run of
+commit 0575a65).
 
 59. KLU held the amplitude stage at 90 ps steps
 ===============================================

@@ -223,8 +223,8 @@ XMKp     outp  clg   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.
 XMKn     outn  clg   vcm   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 
 * wire and bottom-plate estimates: 10 fF per Cu2 bottom plate, and
-* OTA2's own pin wiring on y and z. The OTA's inner nets get no
-* estimate, because the OTA subcircuit is also the drawn OTA1.
+* OTA2's own pin wiring on y and z. OTA2's inner nets and vcmi carry
+* their estimates in daysine_ota2.spice.
 Cwyp   yp   vss 35f
 Cwyn   yn   vss 35f
 Cwzp   zp   vss 90f

@@ -86,8 +86,9 @@ XCCN   zcn   outn  sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * Control node capacitor to vdda, 12 Cu1. With the tail at 16.8 uA the
 * common-mode loop crossed at 1.6 MHz with 41 deg at fast; this divides
-* the sensed step and brings it to 1.3 MHz and 52 deg, with vdda as the
-* reference of the load gates that it drives.
+* the sensed step and brought it to 1.3 MHz and 52 deg, 55 deg with the
+* later nulling resistor, with vdda as the reference of the load gates
+* that it drives (failure note 58).
 XCV    vctl  vdda  sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=12 m=12
 
 * sensing capacitors

@@ -304,8 +304,8 @@ cores.
 | drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1, and a second pair that acquires the odd steps from the opposite of each sample and, in a second period, from the opposite peak | drive_window, drive_window_opposite, drive_window_peak | 2.6 to 2.9 min |
 | loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 6 to 8 s |
 | ota | OTA1: open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 6 to 8 s |
-| ota2 | OTA2: a gain copy with its own BIAS at each swing point (0, 0.3, 0.6 and 0.65 V a side), inputs at vcmi from the stage's follower, unity-gain frequency, current, and a sleeping copy's leakage | ota2_gain, ota2_gain_swing | 5 to 17 s |
-| bias | pd release from all-zero nodes, a second power-down entry and a 10 us supply ramp, loaded by two OTAs | bias_startup, bias_entry_overshoot | 9 to 10 s |
+| ota2 | OTA2: a gain copy with its own BIAS and pd shifter at each swing point (0, 0.3, 0.6 and 0.65 V a side), inputs at vcmi from the stage's follower, unity-gain frequency, current, and a sleeping copy's leakage | ota2_gain, ota2_gain_swing | 5 to 17 s |
+| bias | pd release from all-zero nodes, a second power-down entry and a 10 us supply ramp, loaded by both OTAs and the vcmi follower | bias_startup, bias_entry_overshoot | 9 to 10 s |
 | clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 25 to 28 s |
 | powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | about 1.6 min |
 | chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, chip_harmonics, flat_output | 9.9 to 10.5 min |
