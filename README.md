@@ -395,6 +395,13 @@ time meets the 30 min aimed at and the CPU misses the 120 CPU-min,
 which stays on the pending list. The CI of commit 3a7ec50 earlier that
 day, with the chip and powerdown benches on the default solver, took
 31.8 min and 138.7 CPU-min on the same machine (failure note 59).
+The last CI of the day, at commit 7214051, whose changes to the
+benches (the OTA2 bench's pd through its shifter, the vcmi follower on
+the bias bench) left every figure as it was, took 33.6 min and
+146.2 CPU-min (8,661 s user and 110 s system) on the same machine: its
+chip runs took 616 to 761 s against 594 to 629 s and its model runs
+347 to 404 s against 285 to 349 s on the same netlists, so the machine
+ran about a sixth slower, and both budgets miss in that run.
 
 On 2026-12-23 the CI took 28.0 min and 129.9 CPU-min at commit 6810b97,
 on the recycling OTA in both stages. An hour before that the same machine ran
