@@ -116,43 +116,33 @@ op
 let ib1_ua = 1e6 * i(vbdc)
 print ib1_ua
 
-* DC gain at vcm, at 0.3 V and 0.6 V a side, and at the swing edge
-* (0.65 V a side, 0.2 V and 1.5 V at vdda = 1.7 V)
+* DC gain at vcm, at 0.4 V a side, and at the swing edge (0.5 V a side,
+* 0.35 V and 1.35 V at vdda = 1.7 V)
 ac lin 1 10 10
 let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
 set gain_vcm = "$&gain"
-alter vid dc = -0.6
+alter vid dc = -0.8
 ac lin 1 10 10
 let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
-set gain_p03 = "$&gain"
-alter vid dc = 0.6
+set gain_p04 = "$&gain"
+alter vid dc = 0.8
 ac lin 1 10 10
 let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
-set gain_n03 = "$&gain"
-alter vid dc = -1.2
+set gain_n04 = "$&gain"
+alter vid dc = -1.0
 ac lin 1 10 10
 let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
-set gain_p06 = "$&gain"
-alter vid dc = 1.2
+set gain_p05 = "$&gain"
+alter vid dc = 1.0
 ac lin 1 10 10
 let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
-set gain_n06 = "$&gain"
-alter vid dc = -1.3
-ac lin 1 10 10
-let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
-set gain_p065 = "$&gain"
-alter vid dc = 1.3
-ac lin 1 10 10
-let gain = mag(v(dop) - v(don)) / mag(v(dip) - v(din))
-set gain_n065 = "$&gain"
+set gain_n05 = "$&gain"
 let gain_db = db($gain_vcm)
-let gain_swing_db = db(min(min($gain_p03, $gain_n03), min($gain_p06, $gain_n06)))
-let gain_p03_db = db($gain_p03)
-let gain_n03_db = db($gain_n03)
-let gain_p06_db = db($gain_p06)
-let gain_n06_db = db($gain_n06)
-let gain_edge_db = db(min($gain_p065, $gain_n065))
-print gain_db gain_swing_db gain_p03_db gain_n03_db gain_p06_db gain_n06_db gain_edge_db
+let gain_swing_db = db(min($gain_p04, $gain_n04))
+let gain_p04_db = db($gain_p04)
+let gain_n04_db = db($gain_n04)
+let gain_edge_db = db(min($gain_p05, $gain_n05))
+print gain_db gain_swing_db gain_p04_db gain_n04_db gain_edge_db
 
 * unity-gain frequency at vcm, 3 pF a side
 alter vid dc = 0

@@ -314,6 +314,7 @@ def crossings(options):
     text = header(command) + [
         title("Daysine range crossings", "=", over=True), "",
         ("Each block bench ran once" if benches == BENCHES else
+         f"The {benches[0]} bench ran once" if len(benches) == 1 else
          f"The benches {', '.join(benches[:-1])} and {benches[-1]} ran once each") +
         ", outside CI, at the crossings of the specification's "
         "supply, temperature and process ranges that its corners do not cover.", "",
