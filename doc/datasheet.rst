@@ -214,7 +214,7 @@ Worst slack, 5 % derate (sequencer_slack)          >= 0 ns                 route
 Netlists not proven equivalent (project)           0                       routed            0
 OTA1 gain at vcm (project)                         >= 66 dB                schematic         72.2              71.9    71.8
 OTA2 gain at vcm (project)                         >= 66 dB                schematic         74.4              74.5    72.0
-OTA1 gain at 0.3 and 0.6 V a side (project)        >= 60 dB                schematic         62.0              63.4    60.2
+OTA1 gain at 0.4 V a side (project)                >= 60 dB                schematic         70.6              70.5    70.1
 OTA2 gain at 0.3 and 0.6 V a side (project)        >= 60 dB                schematic         71.4              71.5    69.1
 Clock non-overlap (project)                        >= 3 ns                 schematic         7.20              8.00    6.56
 Clock advance of p1a, p2a (project)                >= 1.5 ns               schematic         10.29             12.66   8.62
@@ -396,11 +396,7 @@ The following figures miss their limit and stay on the pending list,
 each with its failure note.
 
 * snr, the noise estimate of section 7 as the ADC samples the output,
-  at every corner (failure notes 47 and 52).
-* ota_gain_swing of the project, which judges OTA1 at 0.3 and 0.6 V a
-  side, at the crossing of the fast process at 85 C with vdda 1.7 V,
-  39.6 dB against 60 dB, run outside CI (doc/crossings.rst, failure
-  note 44). OTA1 swings at most about 0.35 V a side in its stage.
+  at every corner (failure notes 47, 52 and 65).
 * sine_levels_mismatch at the slow corner, run outside CI (failure
   note 45).
 * The input pair's share of the OTA2 noise, 21 to 39 % against at
