@@ -176,7 +176,9 @@ Other acquisition windows have not been simulated.
 =============================
 
 The figures below come from `signoff run` of both configurations in
-.ci/run on a clean clone of commit 0575a65 on 2026-12-24. Conditions
+.ci/run on a clean clone of commit 0575a65 on 2026-12-24, and the OTA1
+gain at 0.4 V a side from the same run of commit 5609a1a, on the same
+netlists. Conditions
 are code 7, references of 0.6 V differential through 1 kOhm, vcm at
 vdda / 2 and 1 pF on each pin. The corners are tt (1.8 V, 27 C), slow
 (ss, 1.7 V, -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and

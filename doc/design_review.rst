@@ -318,9 +318,9 @@ following table.
        amplitude stage runs on the two-stage OTA2, whose terms meet the
        plan's budget at fast, and the quieter OTA1 of the sine-step
        stage stays open, so snr still misses (failure notes 55 and 57
-       to 62). A folded-cascode OTA1 cut its noise by three in the loop
-       bench but could not settle the stage at slow within the power
-       row, and was not kept (failure note 65).
+       to 62). A folded-cascode OTA1 on a PMOS pair cut its noise by
+       three in the loop bench but could not settle the stage at slow,
+       and an NMOS-input one is not yet in the stage (failure note 65).
      - model bench (snr) at every corner; tests/test_model.py with a
        synthetic sequence of known variance and a held white sequence
    * - D7

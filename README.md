@@ -95,7 +95,9 @@ clamped to vcm.
 
 The figures below come from the `signoff run` of both configurations
 in .ci/run on a clean clone of commit 0575a65 on 2026-12-24, on one
-machine with eight cores. The datasheet, doc/datasheet.rst, gives the
+machine with eight cores, and ota_gain_swing at 0.4 V a side from the
+same run of commit 5609a1a, on the same netlists, which took 30.2 min
+of wall time and 144.5 CPU-min. The datasheet, doc/datasheet.rst, gives the
 same figures with the timing, noise and spectrum behind them. The
 sine-step stage is simulated from its extracted layout in every bench
 that contains it (sinestep, chip, powerdown), and every other block
