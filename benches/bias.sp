@@ -52,9 +52,23 @@ Xb     pdb vbb vob vddd vcm bb1 bb2 ob1 ob2 0 biasload
 Vamb1  bb1 ob1 0
 Vamb2  bb2 ob2 0
 
+* case c: vdda present, pd released at 1 us, and once the reference
+* runs, pd raised again at 8 us for 20 ns and at 14 us for 100 ns. pd is
+* asynchronous with no minimum pulse width, so the reference must start
+* after every release, however short the pulse before it.
+Vbiasc vbc 0 {vdd}
+Votac  voc 0 {vdd}
+Vpdc   pdsc 0 pwl(0 {vddd} 0.999u {vddd} 1.001u 0 7.999u 0 8.001u {vddd} 8.019u {vddd} 8.021u 0
++                 13.999u 0 14.001u {vddd} 14.099u {vddd} 14.101u 0)
+Rpdc   pdsc pdc 1k
+Xc     pdc vbc voc vddd vcm bc1 bc2 oc1 oc2 0 biasload
+Vamc1  bc1 oc1 0
+Vamc2  bc2 oc2 0
+
 * uic starts every node at 0 V, and the lines below name the bias nodes
 .ic v(xa.pd)=0 v(xa.pdb)=0 v(xa.xbias.vp)=0 v(xa.xbias.vpc)=0 v(xa.xbias.a1)=0 v(xa.xbias.xb)=0
 +   v(xb.pd)=0 v(xb.pdb)=0 v(xb.xbias.vp)=0 v(xb.xbias.vpc)=0 v(xb.xbias.a1)=0 v(xb.xbias.xb)=0
++   v(xc.pd)=0 v(xc.pdb)=0 v(xc.xbias.vp)=0 v(xc.xbias.vpc)=0 v(xc.xbias.a1)=0 v(xc.xbias.xb)=0
 
 * ------------------------------------------------------------------
 * Analysis
@@ -62,9 +76,14 @@ Vamb2  bb2 ob2 0
 * Start-up ends when both output currents stay within 5 % of their
 * values at 18 to 20 us. Case a counts from pd release, case b from the
 * end of the ramp, and case b is 0 where the currents settle first.
+* Case c counts each pulse from its release, at 8.02 and 14.1 us, to the
+* last time step before 13.99 us (the next pulse) or 20 us with either
+* current outside 5 % of its value at 18 to 20 us, and is 0 where none
+* is. A pulse after which a current is under 0.3 uA just before the next
+* pulse or at 18 to 20 us gets the whole time to there.
 * ipd_na is the bias supply current in power-down, before release.
-* over_vdda_v is the highest internal node of case a above its vdda,
-* over the whole run with the second pd entry at 20 us.
+* over_vdda_v is the highest internal node of cases a and c above their
+* vdda, over the whole run with each later pd entry.
 * quit ends the run, because ngspice in batch mode would otherwise run
 * the transient a second time.
 .control
@@ -101,18 +120,40 @@ if (fb1 < 0.3u) | (fb2 < 0.3u)
   let startup_us = 10
 end
 print startup_us
+
+* case c, each pulse from its release
+meas tran fc1 avg i(vamc1) from=18u to=20u
+meas tran fc2 avg i(vamc2) from=18u to=20u
+meas tran gc1 avg i(vamc1) from=13.5u to=13.99u
+meas tran gc2 avg i(vamc2) from=13.5u to=13.99u
+let dc = (abs(vamc1#branch/fc1 - 1) gt 0.05) or (abs(vamc2#branch/fc2 - 1) gt 0.05)
+let tc = time * (time gt 8.02u) * (time lt 13.99u) * dc
+let startup_us = 1e6*max(vecmax(tc) - 8.02u, 0)
+if (gc1 < 0.3u) | (gc2 < 0.3u)
+  let startup_us = 5.97
+end
+print startup_us
+let tc = time * (time gt 14.1u) * (time lt 20u) * dc
+let startup_us = 1e6*max(vecmax(tc) - 14.1u, 0)
+if (fc1 < 0.3u) | (fc2 < 0.3u)
+  let startup_us = 5.9
+end
+print startup_us
 let ib1_ua = 1e6*fa1
 let ib2_ua = 1e6*fa2
 let idd_ua = -1e6*fidd
 let ipd_na = -1e9*fpd
 print ib1_ua ib2_ua idd_ua ipd_na
 
-* highest internal node above vdda
+* highest internal node above vdda, in the cases that enter power-down
+* again
 let over_vdda_v = -1
-foreach node vp vpc sa sb a1 rt r1 r2 r3 r4 r5 so1 so2 vd xb kb kr
-  let peak = vecmax(v(xa.xbias.$node) - v(vba))
-  if peak > over_vdda_v
-    let over_vdda_v = peak
+foreach cs xa xc
+  foreach node vp vpc sa sb a1 rt r1 r2 r3 r4 r5 so1 so2 vd xb kb kr
+    let peak = vecmax(v({$cs}.xbias.$node) - v(vba))
+    if peak > over_vdda_v
+      let over_vdda_v = peak
+    end
   end
 end
 print over_vdda_v
