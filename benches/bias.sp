@@ -149,7 +149,7 @@ print ib1_ua ib2_ua idd_ua ipd_na
 * again
 let over_vdda_v = -1
 foreach cs xa xc
-  foreach node vp vpc sa sb a1 rt r1 r2 r3 r4 r5 so1 so2 vd xb kb kr
+  foreach node vp vpc sa sb a1 rt r1 r2 r3 r4 r5 so1 so2 vd xb si
     let peak = vecmax(v({$cs}.xbias.$node) - v(vba))
     if peak > over_vdda_v
       let over_vdda_v = peak

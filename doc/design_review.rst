@@ -209,11 +209,11 @@ on a clean clone. The findings are listed in the following table.
      - At pd assertion the start-up capacitor lifted a bias node
        0.79 V above vdda at the fast corner, at every sleep entry.
      - medium
-     - The start-up capacitor hangs from a node that falls within a
-       nanosecond of release and rises slowly at entry, after the clamp
-       of xb is on. The cascode gates go to vss in power-down, so the
-       mirror drains follow their loads down (failure note 32). The
-       highest node is now 0.070 V above vdda at the fast corner.
+     - The start-up has no capacitor to pd: xb is cleared by pd and set
+       by the running core (D11). The cascode gates go to vss in
+       power-down, so the mirror drains follow their loads down
+       (failure note 32). The highest node is now 0.065 V above vdda
+       at the fast corner.
      - bias bench with pd asserted again, project row
        bias_entry_overshoot
    * - D4
@@ -362,3 +362,10 @@ following table.
      - The target builds the layout and the logic view it reads.
      - tests/test_make_chip.py, which fails when a file that the chip
        bench reads would not be built
+   * - D11
+     - A 20 ns pd pulse left the running reference off at every
+       corner: a one-shot start-up kick.
+     - serious
+     - pd clears xb, the running core sets it, and the core is driven
+       while it is low (failure note 66).
+     - bias bench, case c

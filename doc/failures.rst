@@ -924,3 +924,33 @@ at slow at the same supply current and has been drawn, but it is not
 yet in the stage: its last cut still leaves 0.369 % of FS at slow on
 the drawn stage and misses model_agreement there. The recycling OTA
 stays in the stage and snr stays on the pending list.
+
+66. Bias reference left off by a short power-down
+=================================================
+
+A pd pulse of 20 ns after the reference ran left ib1 and ib2 near
+20 pA at tt, slow and fast, and one of 100 ns at tt and slow. A chip
+bench run at tt with pd high from 18.0 to 18.1 us gave a first period
+after the pulse with a fundamental of 0.144 V peak, with ready high
+over it. The
+start-up was a one-shot kick: kb, raised slowly through a long device
+during power-down, fell at release and pulled xb low through 130 fF,
+so that XMPI drove a1. A power-down shorter than kb's 0.1 us rise left
+no charge to give, while the clamps had already forced vp to vdda and
+a1 to vss, the core's zero-current state. The bias bench released pd
+only after a long power-down, or with a supply ramp, and never saw it.
+Its case c now raises pd for 20 ns and for 100 ns once the reference
+runs.
+
+xb is now a state that pd clears and only the running core sets. pd
+pulls it to vss through a minimum NMOS in under 0.8 ns, while vp needs
+3 to 6 ns to come within 0.3 V of vdda, so no pulse that stops the
+core leaves it set. While xb is low, XMPI drives a1 through a switch
+that pdb opens only while running, until XMPS, two mirror units, pulls
+xb back to vdda. 130 fF from xb to vss holds it low while vdda ramps
+with pd low, against the gate of XMPI, which lifted it with vdda
+without that capacitor and delayed the ramp case's start by 7.7 us at
+tt and beyond the run at slow. The runs were `signoff sim` of the
+bias bench at each corner on 2026-12-24, and pulses of 2.5 ns to 1 us
+in copies of it restarted the reference within 0.8 to 1.8 us at every
+corner.

@@ -86,37 +86,31 @@ XMO2C ib2  vpc  so2  vdda sky130_fd_pr__pfet_01v8     w=6    l=1    ad=1.74  as=
 * ------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------
-* xb rests at vdda in power-down. kb falls at release and kicks it low
-* through XCK, and XMPI then drives a1 until the running core charges
-* xb back to vdda through XMPS. Once xb is there no current flows. With
-* pd held low while vdda ramps, xb starts at 0 V and XMPI starts the
-* core in the same way.
+* xb holds whether the core has conducted since the last power-down.
+* pd pulls it to vss, and only the running core, through XMPS, pulls it
+* back to vdda. While xb is low XMPI drives a1 through XSI, so the core
+* is driven after every release, however short the power-down before
+* it, and when vdda ramps with pd low. Once xb is at vdda no current
+* flows, and in power-down XSI is off, so XMPI draws nothing.
 * long, so that the injection stays at a few uA
-XMPI  a1   xb   vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42  ps=1.42
-* two units recharge xb in about 1 us
+XMPI  si   xb   vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42  ps=1.42
+* two units take xb to 1.5 V 0.8 to 2.1 us after the core conducts
 XMPS  xb   vp   vdda vdda sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58
-* 130 fF, several times the xb parasitics, for a kick of most of vdda
-XCK   kb   xb   sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-
-* kb rises only after pdb has turned XSXB on, and slowly, so that XSXB
-* takes the entry edge through XCK and xb stays at vdda in every sleep.
-* The rise current comes from XMKR, whose gate is still, because a
-* long device switched by pdb couples the release edge into kb and xb.
-* long, about 2 uA, so that kb rises in about 0.1 us
-XMKR  kb   vss  kr   vdda sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42
-* minimum, for the least channel charge into kr at release
-XMKP  kr   pdb  vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-* 32 fF takes that charge, which lifted kr 0.2 V above vdda without it
-XCKR  kr   vss  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* short, kb falls within 2 ns of release
-XMKN  kb   pdb  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+* 130 fF holds xb near vss while vdda ramps with pd low, against about
+* 15 fF from the gate of XMPI to vdda that would lift it with vdda
+XCXB  xb   vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* on while running; 0.5 um long for low leakage into the clamped a1
+XSI   si   pdb  a1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------
 * Power-down clamps
 * ------------------------------------------------------------------
-* minimum hvt pull-ups, off and nearly leak-free while running
+* minimum hvt pull-up, off and nearly leak-free while running
 XSVP  vp   pdb  vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-XSXB  xb   pdb  vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* takes xb below 0.2 V within 0.8 ns of pd, while vp takes 3 to 6 ns to
+* come within 0.3 V of vdda, so no pulse that stops the core leaves xb
+* high; its leakage while running is nA against the 0.4 uA of XMPS
+XSXB  xb   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 * The cascode gates go to vss in power-down, so that the cascodes stay
 * on and the mirror drains follow their loads down. A rising cascode
 * gate would lift those floating drains above vdda through its gate
@@ -132,6 +126,6 @@ Cwvp  vp   vss  5f
 Cwvpc vpc  vss  5f
 Cwa1  a1   vss  5f
 Cwxb  xb   vss  5f
-Cwkb  kb   vss  5f
+Cwsi  si   vss  5f
 
 .ends daysine_bias

@@ -169,7 +169,7 @@ as the following table shows.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| bias_no_startup | the start-up injector of BIAS drives an unconnected net | bias_startup, 10 to 19 us against 5 us |
+| bias_no_startup | the start-up switch of BIAS passes the injection to an unconnected net | bias_startup, 10 to 19 us against 5 us |
 | ampstage_cf_two_units | CF of the amplitude stage takes the two-unit bundle | harmonics of the model, 17.7 to 20.7 dB against 50 dB |
 | layout_cf3_unit | one unit of the p half's 7-unit group drawn into the n half's 127-unit group | lvs of the drawn stage |
 | seq_pol_early | pol reversed one step early in the RTL | sequencer_bench, 2,340 mismatches |
