@@ -953,4 +953,7 @@ without that capacitor and delayed the ramp case's start by 7.7 us at
 tt and beyond the run at slow. The runs were `signoff sim` of the
 bias bench at each corner on 2026-12-24, and pulses of 2.5 ns to 1 us
 in copies of it restarted the reference within 0.8 to 1.8 us at every
-corner.
+corner. A copy of the chip bench at tt with pd high from 18.0 to
+18.1 us, run outside CI at commit 706afdf, gave a first period after
+the pulse that ended 30.91 us after the second release, with a level
+error of 0.0891 % of FS and 1.2052 V, as after a long sleep.

@@ -211,7 +211,15 @@ Some runs fall outside CI and are recorded with their commit:
   bench alone was run again at every crossing at commit 0766de7
   (`python3 scripts/crossings.py crossings --bench ota`, written to
   doc/crossings_ota.rst, 1.2 CPU-min): both OTA1 rows are met, with
-  67.9 dB at 0.4 V a side at ff, 85 C and 1.7 V the lowest.
+  67.9 dB at 0.4 V a side at ff, 85 C and 1.7 V the lowest. The bias
+  and powerdown benches were run again at every crossing at commit
+  706afdf, on the start-up that pd clears (failure note 66;
+  `python3 scripts/crossings.py crossings --bench bias --bench
+  powerdown`, written to doc/crossings_bias_powerdown.rst,
+  23.1 CPU-min), so the bias and powerdown rows of doc/crossings.rst
+  are of the earlier netlist. Every row is met: bias_startup at most
+  1.76 us, at ss, -40 C and vdda 1.7 V, bias_entry_overshoot at most
+  0.065 V and the power-down current at most 12.8 nA.
 * `make release` runs the chip bench with pd released in the clk high
   phase and 2 ns before and after a rising edge, and writes
   doc/release_phases.rst. In its run at commit 938c493, at the same
