@@ -176,9 +176,7 @@ Other acquisition windows have not been simulated.
 =============================
 
 The figures below come from `signoff run` of both configurations in
-.ci/run on a clean clone of commit 0575a65 on 2026-12-24, and the OTA1
-gain at 0.4 V a side from the same run of commit 5609a1a, on the same
-netlists. Conditions
+.ci/run on a clean clone of commit 33c81e8 on 2026-12-25. Conditions
 are code 7, references of 0.6 V differential through 1 kOhm, vcm at
 vdda / 2 and 1 pF on each pin. The corners are tt (1.8 V, 27 C), slow
 (ss, 1.7 V, -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and
@@ -192,11 +190,11 @@ The figures at each corner are listed in the following table.
 =================================================  ======================  ================  ================  ======  ============
 Figure                                             Limit                   View              tt                slow    fast
 =================================================  ======================  ================  ================  ======  ============
-Sine-step stage level error (sine_levels)          <= 0.5 % of FS          extracted         0.0936            0.1292  0.0939
-Same, 5 mismatch samples (sine_levels_mismatch)    <= 0.5 % of FS          extracted         0.0907 to 0.0984
-Amplitude code gain error (amplitude_codes)        <= 1 %                  schematic         0.053             0.025   0.077
-Same, 5 mismatch samples                           <= 1 %                  schematic         0.039 to 0.059
-Macro level error, code 7 (function_typical)       <= 0.5 % of FS          extracted stage   0.0890            0.0871  0.0874
+Sine-step stage level error (sine_levels)          <= 0.5 % of FS          extracted         0.0936            0.1294  0.0939
+Same, 5 mismatch samples (sine_levels_mismatch)    <= 0.5 % of FS          extracted         0.0891 to 0.0959
+Amplitude code gain error (amplitude_codes)        <= 1 %                  schematic         0.054             0.025   0.077
+Same, 5 mismatch samples                           <= 1 %                  schematic         0.046 to 0.065
+Macro level error, code 7 (function_typical)       <= 0.5 % of FS          extracted stage   0.0891            0.0871  0.0874
 Fundamental, peak differential (function_corners)  1.164 to 1.236 V        extracted stage   1.2052            1.2050  1.2048
 Output rest error (rest_at_common_mode)            <= 10 mV                extracted stage   3.77              4.77    3.35
 Wake time (wake_time)                              <= 40 us                extracted stage   31.26             31.26   31.26
@@ -205,7 +203,7 @@ Power-down current of vdda, vddd 1.7 and 1.9 V     <= 200 nA (50 stretch)  extra
 Phase margin, sine-step stage                      >= 60 deg               schematic         89.0              96.6    86.9
 Phase margin, amplitude stage                      >= 60 deg               schematic         82.7              84.0    79.2
 Phase margin, common mode, worst                   >= 45 deg               schematic         57.2              59.0    54.7
-Bias start-up after pd release                     <= 5 us                 schematic         1.33              1.82    0.98
+Bias start-up after pd release                     <= 5 us                 schematic         1.31              1.76    0.95
 Harmonics 2 to 7, worst of 32 draws (harmonics)    >= 50 dB (60 stretch)   model             64.69             64.72   64.68
 SNR, DC to 500 kHz, estimate (snr)                 >= 64 dB                model             62.17 miss        62.88 miss  60.87 miss
 Model against extracted levels (model_agreement)   <= 0.1 % of FS          model, extracted  0.0161            0.0803  0.0217
@@ -222,13 +220,16 @@ Clock non-overlap (project)                        >= 3 ns                 schem
 Clock advance of p1a, p2a (project)                >= 1.5 ns               schematic         10.29             12.66   8.62
 Harmonics 2 to 7 of the macro levels (project)     >= 50 dB                extracted stage   65.1              66.9    65.1
 Flat output between equal levels (project)         <= 0.5 % of FS          extracted stage   0.375             0.279   0.447
-Bias node above vdda at pd entry (project)         <= 0.1 V                schematic         0.056             0.045   0.070
+Bias node above vdda at pd entry (project)         <= 0.1 V                schematic         0.055             0.043   0.065
 ADC acquisition in the drive window (project)      <= 1 %                  schematic         0.081             0.272   0.123
-Same, from the opposite sample (project)           <= 1 %                  schematic         0.102             0.273   0.161
+Same, from the opposite sample (project)           <= 1 %                  schematic         0.102             0.272   0.161
 Same, from the opposite peak (project)             <= 1 %                  schematic         0.105             0.262   0.170
 =================================================  ======================  ================  ================  ======  ============
 
 The five mismatch samples of the stage rows run at the typical corner.
+The bias start-up is the worst of a release after a long power-down,
+a 10 us vdda ramp with pd low, and releases after pd pulses of 20 and
+100 ns once the reference runs.
 Running power is specified at the typical corner and power-down
 current at the fast corner only, and the other power figures are given
 for information. The macro level error is judged at every corner by

@@ -94,10 +94,10 @@ clamped to vcm.
 ## 4. Results
 
 The figures below come from the `signoff run` of both configurations
-in .ci/run on a clean clone of commit 0575a65 on 2026-12-24, on one
-machine with eight cores, and ota_gain_swing at 0.4 V a side from the
-same run of commit 5609a1a, on the same netlists, which took 30.2 min
-of wall time and 144.5 CPU-min. The datasheet, doc/datasheet.rst, gives the
+in .ci/run on a clean clone of commit 33c81e8 on 2026-12-25, on one
+machine with eight cores, which took 59.2 min of wall time and
+270.7 CPU-min on a machine that ran about 2.5 times slower than that
+of the earlier records (section 7). The datasheet, doc/datasheet.rst, gives the
 same figures with the timing, noise and spectrum behind them. The
 sine-step stage is simulated from its extracted layout in every bench
 that contains it (sinestep, chip, powerdown), and every other block
@@ -106,16 +106,20 @@ from daysine_bias, so each corner is judged at the current that the
 macro has there (1.02 and 0.87 uA at slow, 1.40 and 1.20 uA at tt,
 1.85 and 1.58 uA at fast). A blank
 cell was not measured, and every miss is listed in signoff/pending. The
-limits are the specification's.
+limits are the specification's. The five mismatch samples of
+sine_levels and amplitude_codes moved from those of the CI run of
+commit 0575a65 (0.0907 to 0.0984 and 0.0389 to 0.0593 %), though
+neither stage changed; both benches hold daysine_bias, whose device
+list changed, which is the likely cause but was not checked by a run.
 
 | Row | Limit | View | tt | slow | fast |
 |---|---|---|---|---|---|
-| sine_levels (% of FS) | at most 0.5 | extracted | 0.0936 | 0.1292 | 0.0939 |
-| sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | extracted | 0.0907 to 0.0984 | | |
-| amplitude_codes (%) | at most 1 | schematic | 0.0534 | 0.0249 | 0.0767 |
-| amplitude_codes_mismatch, 5 samples (%) | at most 1 | schematic | 0.0389 to 0.0593 | | |
-| function_typical (% of FS) | at most 0.5 | extracted stage | 0.0890 | | |
-| chip level error, every corner (% of FS) | information | extracted stage | 0.0890 | 0.0871 | 0.0874 |
+| sine_levels (% of FS) | at most 0.5 | extracted | 0.0936 | 0.1294 | 0.0939 |
+| sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | extracted | 0.0891 to 0.0959 | | |
+| amplitude_codes (%) | at most 1 | schematic | 0.0535 | 0.0249 | 0.0765 |
+| amplitude_codes_mismatch, 5 samples (%) | at most 1 | schematic | 0.0464 to 0.0652 | | |
+| function_typical (% of FS) | at most 0.5 | extracted stage | 0.0891 | | |
+| chip level error, every corner (% of FS) | information | extracted stage | 0.0891 | 0.0871 | 0.0874 |
 | function_corners (V) | 1.164 to 1.236 | extracted stage | 1.2052 | 1.2050 | 1.2048 |
 | rest_at_common_mode (mV) | at most 10 | extracted stage | 3.77 | 4.77 | 3.35 |
 | wake_time (us) | at most 40 | extracted stage | 31.26 | 31.26 | 31.26 |
@@ -125,7 +129,7 @@ limits are the specification's.
 | stability_sinestep (deg) | at least 60 | schematic | 89.0 | 96.6 | 86.9 |
 | stability_amplitude (deg) | at least 60 | schematic | 82.7 | 84.0 | 79.2 |
 | stability_common_mode (deg) | at least 45 | schematic | 57.2 | 59.0 | 54.7 |
-| bias_startup, release and supply ramp (us) | at most 5 | schematic | 1.33, 0 | 1.82, 0 | 0.98, 0 |
+| bias_startup, release, supply ramp, 20 ns and 100 ns pd pulses (us) | at most 5 | schematic | 1.31, 0, 1.31, 1.31 | 1.76, 0.01, 1.76, 1.76 | 0.95, 0, 0.95, 0.95 |
 | harmonics, worst of 32 draws (dB) | at least 50 (60 stretch) | model | 64.69 | 64.72 | 64.68 |
 | snr, DC to 500 kHz, estimate, worse of sampled and held (dB) | at least 64 | model | 62.17 (miss) | 62.88 (miss) | 60.87 (miss) |
 | model_agreement (% of FS) | at most 0.1 | model, extracted | 0.0161 | 0.0803 | 0.0217 |
@@ -141,7 +145,7 @@ following table.
 | drc | no violation in the kit's KLayout deck (one thread) and in Magic | no violation |
 | lvs | match | 710 devices and 24 ports match |
 | pex | capacitance only | 8,374 fF of wiring |
-| sine_levels on the extracted stage (% of FS) | at most 0.5 at every corner | 0.0936, 0.1293 and 0.0939 at tt, slow and fast |
+| sine_levels on the extracted stage (% of FS) | at most 0.5 at every corner | 0.0936, 0.1294 and 0.0939 at tt, slow and fast |
 | planted fault layout_cf3_unit | caught | caught by lvs |
 
 The project adds rows of its own for plan targets and review cases, in
@@ -157,9 +161,9 @@ the same run.
 | clock_advance (ns) | at least 1.5 | schematic | 10.29 | 12.66 | 8.62 |
 | chip_harmonics, harmonics 2 to 7 of the chip levels (dB) | at least 50 | extracted stage | 65.1 | 66.9 | 65.1 |
 | flat_output (% of FS) | at most 0.5 | extracted stage | 0.375 | 0.279 | 0.447 |
-| bias_entry_overshoot (V) | at most 0.1 | schematic | 0.056 | 0.045 | 0.070 |
+| bias_entry_overshoot (V) | at most 0.1 | schematic | 0.055 | 0.043 | 0.065 |
 | drive_window, ADC acquisition in the last 100 ns of p2 (%) | at most 1 | schematic | 0.081 | 0.272 | 0.123 |
-| drive_window_opposite, the same from the opposite sample (%) | at most 1 | schematic | 0.102 | 0.273 | 0.161 |
+| drive_window_opposite, the same from the opposite sample (%) | at most 1 | schematic | 0.102 | 0.272 | 0.161 |
 | drive_window_peak, the same from the opposite peak (%) | at most 1 | schematic | 0.105 | 0.262 | 0.170 |
 | sequencer_equivalence, netlists not proven equivalent | 0 | synthesised and routed | 0 | | |
 
@@ -169,7 +173,7 @@ as the following table shows.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| bias_no_startup | the start-up switch of BIAS passes the injection to an unconnected net | bias_startup, 10 to 19 us against 5 us |
+| bias_no_startup | the start-up switch of BIAS passes the injection to an unconnected net | bias_startup, 5.9 to 19 us against 5 us |
 | ampstage_cf_two_units | CF of the amplitude stage takes the two-unit bundle | harmonics of the model, 17.7 to 20.7 dB against 50 dB |
 | layout_cf3_unit | one unit of the p half's 7-unit group drawn into the n half's 127-unit group | lvs of the drawn stage |
 | seq_pol_early | pol reversed one step early in the RTL | sequencer_bench, 2,340 mismatches |
@@ -309,24 +313,25 @@ The source tree is laid out as follows.
 
 Each bench is a plain ngspice deck in benches/, run by `signoff` at
 each corner with one thread. The times are the wall times of each run
-in the CI run of commit 0575a65, with up to eight runs sharing eight
-cores.
+in the CI run of commit 33c81e8, with up to eight runs sharing eight
+cores, on a machine about 2.5 times slower than that of the earlier
+records below.
 
 | Bench | Contents | Rows | Time a run |
 |---|---|---|---|
-| sinestep | stage 1, extracted, with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, the first period after a 1 us wake | sine_levels, sine_levels_mismatch | 2.7 to 3.6 min |
-| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.7 to 1.9 min |
-| drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1, and a second pair that acquires the odd steps from the opposite of each sample and, in a second period, from the opposite peak | drive_window, drive_window_opposite, drive_window_peak | 2.6 to 2.9 min |
-| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 6 to 8 s |
-| ota | OTA1: open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 6 to 8 s |
-| ota2 | OTA2: a gain copy with its own BIAS and pd shifter at each swing point (0, 0.3, 0.6 and 0.65 V a side), inputs at vcmi from the stage's follower, unity-gain frequency, current, and a sleeping copy's leakage | ota2_gain, ota2_gain_swing | 5 to 17 s |
-| bias | pd release from all-zero nodes, a second power-down entry and a 10 us supply ramp, loaded by both OTAs and the vcmi follower | bias_startup, bias_entry_overshoot | 9 to 10 s |
-| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 25 to 28 s |
-| powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | about 1.6 min |
-| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, chip_harmonics, flat_output | 9.9 to 10.5 min |
-| model | command `python3 -m daysine.model`: benches/model_blocks.sp, benches/model_noise.sp on the extracted stage and the amplitude stage, then the sinestep deck on the extracted stage, then the model | harmonics, snr, model_agreement | 4.8 to 5.8 min |
-| seqbench | command scripts/seqbench.sh, no corner, on the RTL and the routed netlist | sequencer_bench, sequencer_reset | about 1.2 min |
-| seqflow | command scripts/seqflow.sh, no corner | sequencer_routed, sequencer_slack, sequencer_equivalence | about 1.3 min |
+| sinestep | stage 1, extracted, with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, the first period after a 1 us wake | sine_levels, sine_levels_mismatch | 8.2 to 9.4 min |
+| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 3.2 to 3.9 min |
+| drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1, and a second pair that acquires the odd steps from the opposite of each sample and, in a second period, from the opposite peak | drive_window, drive_window_opposite, drive_window_peak | 4.3 to 5.3 min |
+| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 11 to 32 s |
+| ota | OTA1: open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 7 to 10 s |
+| ota2 | OTA2: a gain copy with its own BIAS and pd shifter at each swing point (0, 0.3, 0.6 and 0.65 V a side), inputs at vcmi from the stage's follower, unity-gain frequency, current, and a sleeping copy's leakage | ota2_gain, ota2_gain_swing | 6 to 29 s |
+| bias | pd release from all-zero nodes, a second power-down entry, a 10 us supply ramp, and pd pulses of 20 and 100 ns once the reference runs, loaded by both OTAs and the vcmi follower | bias_startup, bias_entry_overshoot | 33 to 39 s |
+| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 47 to 53 s |
+| powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | 2.5 to 2.7 min |
+| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, chip_harmonics, flat_output | 20.7 to 23.4 min |
+| model | command `python3 -m daysine.model`: benches/model_blocks.sp, benches/model_noise.sp on the extracted stage and the amplitude stage, then the sinestep deck on the extracted stage, then the model | harmonics, snr, model_agreement | 9.1 to 10.9 min |
+| seqbench | command scripts/seqbench.sh, no corner, on the RTL and the routed netlist | sequencer_bench, sequencer_reset | about 2.0 min |
+| seqflow | command scripts/seqflow.sh, no corner | sequencer_routed, sequencer_slack, sequencer_equivalence | about 2.0 min |
 
 The model bench runs once at each corner with the extracted stage as
 its cell. benches/model_blocks.sp gives OTA1 and OTA2 at their BIAS
@@ -400,9 +405,31 @@ netlists not proven equivalent. One run took 79 s of user time and
 on 2026-12-23 at commit 8897efe.
 
 The whole CI (.ci/run on a clean clone with an empty HOME, with `make
-test` and its `signoff run` of both configurations) took 28.4 min of
+test` and its `signoff run` of both configurations) took 59.2 min of
+wall time and 270.7 CPU-min (16,126 s user and 118 s system, by
+/usr/bin/time) on eight cores on 2026-12-25, at commit 33c81e8. The
+sign-off rows of daysine.toml took 35.6 min, its planted faults
+16.3 min and the drawn stage's configuration about 6.5 min, and the
+three chip runs took 20.7 to 23.4 min each, the longest path. That
+machine ran about 2.5 times slower than the one of the runs below: on
+it the chip bench of commit c0e44cc took 1,301 s of user time at tt,
+where the same netlists took 527 s in the side-by-side run of
+2026-12-24 below. Both budgets miss in that run, and it stays on the
+pending list. On a machine of two cores at that speed, the CI would
+need more than its 120 min.
+
+The bias bench with the pd pulses of case c was run side by side with
+that of commit c0e44cc on that machine on 2026-12-24, the two trees
+at the same time, by `signoff sim` of the bench at its three corners
+with one thread: 47.4 s of user time for commit c0e44cc and 101.3 s
+for commit 706afdf, with a chip run at tt of each tree beside them,
+1,301 and 1,307 s, whose figures agree. With the planted fault
+bias_no_startup, which reruns the bench at three corners, the new
+bench costs about 1.8 CPU-min more in CI.
+
+The CI of commit 0575a65 took 28.4 min of
 wall time and 128.4 CPU-min (7,605 s user and 100 s system, by
-/usr/bin/time) on eight cores on 2026-12-24, at commit 0575a65. The
+/usr/bin/time) on eight cores on 2026-12-24. The
 sign-off rows of daysine.toml took 15.3 min, its planted faults
 9.8 min and the drawn stage's configuration about 3.2 min, and the
 three chip runs took 9.9 to 10.5 min each, the longest path. The wall
