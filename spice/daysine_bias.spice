@@ -96,8 +96,9 @@ XMO2C ib2  vpc  so2  vdda sky130_fd_pr__pfet_01v8     w=6    l=1    ad=1.74  as=
 XMPI  si   xb   vdda vdda sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42  ps=1.42
 * two units take xb to 1.5 V 0.8 to 2.1 us after the core conducts
 XMPS  xb   vp   vdda vdda sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58
-* 130 fF holds xb near vss while vdda ramps with pd low, against about
-* 15 fF from the gate of XMPI to vdda that would lift it with vdda
+* 130 fF holds xb near vss while vdda ramps with pd low, against the
+* gate of XMPI to vdda (about 14 fF: 0.42 by 4 um at 8.3 fF/um2), which
+* would lift it with vdda
 XCXB  xb   vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * on while running; 0.5 um long for low leakage into the clamped a1
 XSI   si   pdb  a1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
@@ -109,7 +110,8 @@ XSI   si   pdb  a1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=
 XSVP  vp   pdb  vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 * takes xb below 0.2 V within 0.8 ns of pd, while vp takes 3 to 6 ns to
 * come within 0.3 V of vdda, so no pulse that stops the core leaves xb
-* high; its leakage while running is nA against the 0.4 uA of XMPS
+* high; off while running, it leaves xb at vdda in the operating point
+* at every corner
 XSXB  xb   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 * The cascode gates go to vss in power-down, so that the cascodes stay
 * on and the mirror drains follow their loads down. A rising cascode
