@@ -957,3 +957,22 @@ corner. A copy of the chip bench at tt with pd high from 18.0 to
 18.1 us, run outside CI at commit 706afdf, gave a first period after
 the pulse that ended 30.91 us after the second release, with a level
 error of 0.0891 % of FS and 1.2052 V, as after a long sleep.
+
+67. Equivalence proof of the sequencer decided by yosys's order
+===============================================================
+
+The CI run of commit a6a34d9 on 2026-12-25 failed sequencer_equivalence:
+scripts/seq_equiv.sh did not prove the synthesised netlist, partitions
+sel.1 to sel.3, while the routed netlist, made from it, was proven. The
+netlist was the same file that the CI run of commit 33c81e8 had proven
+an hour before, and 115 runs of the script on it outside signoff, a
+`signoff sim` of the seqflow bench and a `signoff run` of it alone in
+the same folder all proved it. The gate netlist that yosys writes for eqy (gate.il) comes
+out with its wires in another order when only the paths or HOME
+change, and eqy partitions by that order. In the failing order the
+partition of sel[1] holds the buffer from select[1] on the RTL side
+and, on the gate side, logic from pd, hold1, sync[1], count[1], count[2]
+and clk with no register, and sat finds a base-case model at its first
+step with sel[1] 0 against 1. The proof is thus not decided by the
+design alone. The script is unchanged, and the row stays on the
+pending list as a check that can fail CI on an unchanged sequencer.
