@@ -330,7 +330,8 @@ following table.
      - The flow places the netlist of scripts/synth_seq.sh, seqbench
        runs the routed netlist, and eqy proves the synthesised and the
        routed netlists against the RTL, with every register's clock
-       edge compared as well (failure notes 49 and 50).
+       edge compared as well (failure notes 49 and 50), but not the
+       registers' next-state logic (failure note 67).
      - seqflow (sequencer_equivalence), seqbench on the routed
        netlist, tests/test_seq_equiv.py with planted netlist changes
    * - D8

@@ -958,21 +958,31 @@ corner. A copy of the chip bench at tt with pd high from 18.0 to
 the pulse that ended 30.91 us after the second release, with a level
 error of 0.0891 % of FS and 1.2052 V, as after a long sleep.
 
-67. Equivalence proof of the sequencer decided by yosys's order
-===============================================================
+67. Sequencer equivalence proof: yosys's order, and registers not proven
+=========================================================================
 
-The CI run of commit a6a34d9 on 2026-12-25 failed sequencer_equivalence:
-scripts/seq_equiv.sh did not prove the synthesised netlist, partitions
-sel.1 to sel.3, while the routed netlist, made from it, was proven. The
-netlist was the same file that the CI run of commit 33c81e8 had proven
-an hour before, and 115 runs of the script on it outside signoff, a
-`signoff sim` of the seqflow bench and a `signoff run` of it alone in
-the same folder all proved it. The gate netlist that yosys writes for eqy (gate.il) comes
-out with its wires in another order when only the paths or HOME
-change, and eqy partitions by that order. In the failing order the
-partition of sel[1] holds the buffer from select[1] on the RTL side
-and, on the gate side, logic from pd, hold1, sync[1], count[1], count[2]
-and clk with no register, and sat finds a base-case model at its first
-step with sel[1] 0 against 1. The proof is thus not decided by the
-design alone. The script is unchanged, and the row stays on the
-pending list as a check that can fail CI on an unchanged sequencer.
+The CI runs of commits a6a34d9 and e6c8602 on 2026-12-25 failed
+sequencer_equivalence: scripts/seq_equiv.sh did not prove the
+synthesised netlist, partitions sel.1 to sel.3, while the routed
+netlist, made from it, was proven. The netlist was the same file that
+the CI run of commit 33c81e8 had proven. The gate netlist that yosys
+writes for eqy (gate.il) comes out with its wires in another order
+when the environment changes, and eqy partitions by that order: of 64
+runs with made-up environments, 42 gave one order and failed and 22
+gave the other and passed. select[3:1] and sel[3:1] name one net in
+both designs. In the failing order eqy gave the netlist's flop to sel,
+so the gate side of partition sel.1 held the flop and its next-state
+logic while the RTL side held a buffer from the select[1] input, and
+sat found a base-case model at its first step with sel[1] 0 against 1.
+
+Matching sel alone (eqy's gold-nomatch and gate-nomatch on select)
+proved both netlists in all 64 environments, but it also let through
+a netlist whose sel[3:1] took select rotated by one, which the
+unchanged script fails in eqy; only the separate clock-edge check
+still caught it. That eases the gate, so it was not kept, and the
+script is unchanged. Planted changes showed more: netlists with the D
+inputs of select[1] and select[2], of count[0] and count[1], or of
+hold1 and pol swapped, or with select[1] taking select[3]'s D, are
+proven equivalent by the unchanged script, so the proof does not cover
+the registers' next-state logic. Both misses stay on the pending list;
+the check needs a register-level proof.

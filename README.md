@@ -397,7 +397,14 @@ corners read the same parasitics, and no minimum or maximum RC corner
 is timed. scripts/seq_equiv.sh then proves the synthesised and the
 routed netlists against the RTL with eqy, with the cell functions
 taken from the kit's Liberty, and compares the clock edge of every
-register with the RTL, which eqy does not see. The figures count
+register with the RTL, which eqy does not see. The proof does not
+cover the registers' next-state logic: netlists with the D inputs of
+two flops swapped (select[1] and select[2], count[0] and count[1],
+hold1 and pol) or with select[1] taking select[3]'s D were proven
+equivalent, and the verdict on the unchanged synthesised netlist
+depends on the order in which yosys writes it for eqy, which changes
+with the environment: it failed in the CI runs of commits a6a34d9 and
+e6c8602 (failure note 67, pending list). The figures count
 routing DRC, antenna, slew, capacitance and fanout violations, the
 worst setup, hold and recovery slack over both corners, and the
 netlists not proven equivalent. One run took 79 s of user time and
