@@ -199,7 +199,7 @@ Fundamental, peak differential (function_corners)  1.164 to 1.236 V        extra
 Output rest error (rest_at_common_mode)            <= 10 mV                extracted stage   3.77              4.77    3.35
 Wake time (wake_time)                              <= 40 us                extracted stage   31.26             31.26   31.26
 Running power, both supplies (running_power)       <= 180 uW               extracted stage   169.3             114.4   240.9
-Power-down current of vdda, vddd 1.7 and 1.9 V     <= 200 nA (50 stretch)  extracted stage                             12.78, 12.83
+Power-down current of vdda, vddd 1.7 and 1.9 V     <= 200 nA (50 stretch)  extracted stage                             12.83, 12.83
 Phase margin, sine-step stage                      >= 60 deg               schematic         89.0              96.6    86.9
 Phase margin, amplitude stage                      >= 60 deg               schematic         82.7              84.0    79.2
 Phase margin, common mode, worst                   >= 45 deg               schematic         57.2              59.0    54.7

@@ -940,7 +940,10 @@ no charge to give, while the clamps had already forced vp to vdda and
 a1 to vss, the core's zero-current state. The bias bench released pd
 only after a long power-down, or with a supply ramp, and never saw it.
 Its case c now raises pd for 20 ns and for 100 ns once the reference
-runs.
+runs. Its first cut judged the 20 ns pulse up to 14 us, where the
+next pulse's edge already moved the currents at fast, and gave 5.98 us
+for a reference that had restarted in 0.94 us; that window now ends at
+13.99 us.
 
 xb is now a state that pd clears and only the running core sets. pd
 pulls it to vss through a minimum NMOS in under 0.8 ns, while vp needs
@@ -954,9 +957,11 @@ tt and beyond the run at slow. The runs were `signoff sim` of the
 bias bench at each corner on 2026-12-24, and pulses of 2.5 ns to 1 us
 in copies of it restarted the reference within 0.8 to 1.8 us at every
 corner. A copy of the chip bench at tt with pd high from 18.0 to
-18.1 us, run outside CI at commit 706afdf, gave a first period after
-the pulse that ended 30.91 us after the second release, with a level
-error of 0.0891 % of FS and 1.2052 V, as after a long sleep.
+18.1 us, run outside CI by `signoff sim` on 2026-12-25 on the netlists
+of commit 706afdf, took ready low at 18.0 us and high again 15.4 us
+after the second release, and gave a first period after the pulse
+that ended 30.91 us after that release, with a level error of
+0.0890 % of FS and 1.2052 V, as after a long sleep.
 
 67. Sequencer equivalence proof: yosys's order, and registers not proven
 =========================================================================

@@ -100,7 +100,8 @@ XMPS  xb   vp   vdda vdda sky130_fd_pr__pfet_01v8     w=2    l=4    ad=0.58  as=
 * gate of XMPI to vdda (about 14 fF: 0.42 by 4 um at 8.3 fF/um2), which
 * would lift it with vdda
 XCXB  xb   vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-* on while running; 0.5 um long for low leakage into the clamped a1
+* minimum width, as XMPI sets the injection; on only while running,
+* and 0.5 um long for less leakage into a1, clamped in power-down
 XSI   si   pdb  a1   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------

@@ -109,8 +109,9 @@ cell was not measured, and every miss is listed in signoff/pending. The
 limits are the specification's. The five mismatch samples of
 sine_levels and amplitude_codes moved from those of the CI run of
 commit 0575a65 (0.0907 to 0.0984 and 0.0389 to 0.0593 %), though
-neither stage changed; both benches hold daysine_bias, whose device
-list changed, which is the likely cause but was not checked by a run.
+neither stage changed: both benches hold daysine_bias, whose device
+list changed, and the tree of commit c0e44cc gives the earlier samples
+again on the same machine (section 7).
 
 | Row | Limit | View | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -429,10 +430,31 @@ The bias bench with the pd pulses of case c was run side by side with
 that of commit c0e44cc on that machine on 2026-12-24, the two trees
 at the same time, by `signoff sim` of the bench at its three corners
 with one thread: 47.4 s of user time for commit c0e44cc and 101.3 s
-for commit 706afdf, with a chip run at tt of each tree beside them,
+for the netlists and benches of commit 706afdf, with a chip run at tt of each tree beside them,
 1,301 and 1,307 s, whose figures agree. With the planted fault
 bias_no_startup, which reruns the bench at three corners, the new
-bench costs about 1.8 CPU-min more in CI.
+bench costs about 1.8 CPU-min more in CI. The other benches that hold
+daysine_bias were run the same way on 2026-12-25, on the trees of
+commits c0e44cc and 9feb8ef (the netlists of 706afdf), the two in
+two streams each at the same time, one bench at one corner by `signoff
+sim`; the following table gives the user time of one run, its
+mismatch samples included, by /usr/bin/time.
+
+| Bench | c0e44cc (s) | 9feb8ef (s) |
+|---|---|---|
+| sinestep, at tt with its five samples | 2,472 | 2,453 |
+| ampstage, at tt with its five samples | 1,481 | 1,456 |
+| model, at tt | 581 | 539 |
+| drive, at tt | 302 | 314 |
+| powerdown, both vddd runs at fast | 310 | 313 |
+| loop, at tt | 14 | 15 |
+| ota, at tt | 13 | 11 |
+| ota2, at tt | 7 | 6 |
+
+They cost the same within a few per cent. Their nominal figures agree
+to the third digit or better (drive_window_peak 0.1051 against
+0.1050 %, amplitude_codes 0.0534 against 0.0535 %, powerdown_current
+at most 12.83 nA in both), and the mismatch samples move.
 
 The CI of commit 0575a65 took 28.4 min of
 wall time and 128.4 CPU-min (7,605 s user and 100 s system, by
