@@ -71,6 +71,11 @@ outn       output     vcm +/- 0.6 V  sine to the ADC, 1 pF load
 ready      output     vddd           high from the first valid period
 =========  =========  =============  ==============================================
 
+pd is the sequencer's only reset. Hold it high until vdda and vddd
+are both up: with pd low while the supplies ramp, the sequencer's
+flops start in any state and ready can rise before the first valid
+period.
+
 Code G gives an output of G/4 of the stage-1 staircase. Codes 2 to 7
 are specified. Code 1 gives a quarter and code 0 mutes the output,
 and neither is specified.

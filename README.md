@@ -56,6 +56,10 @@ The ports of daysine_top are listed in the following table.
 | outp, outn | output | vcm +/- 0.6 V | sine to the ADC, 1 pF each |
 | ready | output | vddd | high from the start of the first valid period |
 
+pd is the sequencer's only reset. Hold it high until vdda and vddd are
+both up: with pd low while the supplies ramp, the sequencer's flops
+start in any state and ready can rise before the first valid period.
+
 ## 3. Operation
 
 p1 follows clk high and p2 clk low, with a non-overlap gap and early
