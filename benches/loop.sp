@@ -104,6 +104,18 @@ cvb    xb.vctl  0  1e-18
 cvc    xc.vctl  0  1e-18
 cvd    xd.vctl  0  1e-18
 
+* OTA2's first stage has a common-mode loop of its own: the mean of xp
+* and xn through XMKP and XMKN to vk, XMKC to vbs, and the sinks back
+* to xp and xn. Blackman's relation reads it as the output CMFB: a
+* common-mode current into xp and xn, with vbs free and with vbs shorted
+* by cb*. The capacitors are negligible otherwise.
+ixcp   0  xc.xp  dc 0 ac 0
+ixcn   0  xc.xn  dc 0 ac 0
+ixdp   0  xd.xp  dc 0 ac 0
+ixdn   0  xd.xn  dc 0 ac 0
+cbc    xc.vbs  0  1e-18
+cbd    xd.vbs  0  1e-18
+
 * ------------------------------------------------------------------
 * A: sine-step OTA in p1 reset
 * ------------------------------------------------------------------
@@ -488,10 +500,98 @@ let reset_cm_fc_mhz = reset_cm_fc / 1e6
 let step0_cm_fc_mhz = step0_cm_fc / 1e6
 let hold_cm_fc_mhz = hold_cm_fc / 1e6
 let code2_cm_fc_mhz = code2_cm_fc / 1e6
-let cmfb_pm_deg = min(min(reset_cm_pm_deg, step0_cm_pm_deg), min(hold_cm_pm_deg, code2_cm_pm_deg))
+let out_cm_pm_deg = min(min(reset_cm_pm_deg, step0_cm_pm_deg), min(hold_cm_pm_deg, code2_cm_pm_deg))
 print reset_cm_fc_mhz reset_cm_pm_deg step0_cm_fc_mhz step0_cm_pm_deg
 print hold_cm_fc_mhz hold_cm_pm_deg code2_cm_fc_mhz code2_cm_pm_deg
-print cmfb_pm_deg
+
+* First-stage common mode of OTA2, in hold and in p1 at codes 2 and 7.
+* With the sinks held, the tail's output conductance closes a positive
+* common-mode loop through the stage's capacitors (failure note 53),
+* which this loop overcomes: below its crossover the return ratio is
+* negative, and near 1 kHz its phase follows the bench's 1 GOhm paths.
+* The margin is therefore the angle between T and -1 where |T| falls
+* through 1, and a gain that crosses 1 more than once gives 0.
+set cm_run = $curplot
+alter itap ac = 0
+alter itan ac = 0
+alter itbp ac = 0
+alter itbn ac = 0
+alter itcp ac = 0
+alter itcn ac = 0
+alter itdp ac = 0
+alter itdn ac = 0
+alter cva = 1e-18
+alter cvb = 1e-18
+alter cvc = 1e-18
+alter cvd = 1e-18
+alter ixcp ac = 0.5
+alter ixcn ac = 0.5
+alter ixdp ac = 0.5
+alter ixdn ac = 0.5
+foreach code 2 7
+  if $code eq 7
+    alter vc7 dc = $vdd_value
+  end
+  ac dec 40 1k 3g
+  let zkc = (v(xc.xp) + v(xc.xn)) / 2
+  let zkd = (v(xd.xp) + v(xd.xn)) / 2
+  set kclosed_run = $curplot
+  alter cbc = 1u
+  alter cbd = 1u
+  ac dec 40 1k 3g
+  alter cbc = 1e-18
+  alter cbd = 1e-18
+  let kc = (v(xc.xp) + v(xc.xn)) / 2 / {$kclosed_run}.zkc - 1
+  let kd = (v(xd.xp) + v(xd.xn)) / 2 / {$kclosed_run}.zkd - 1
+  let kc_db = db(kc)
+  let kd_db = db(kd)
+  let kc_ph = 180 / pi * cph(kc)
+  let kd_ph = 180 / pi * cph(kd)
+  meas ac kc_fc find frequency when kc_db=0
+  meas ac kc_phx find kc_ph when kc_db=0
+  meas ac kd_fc find frequency when kd_db=0
+  meas ac kd_phx find kd_ph when kd_db=0
+  let kc_pm = 180 - abs(kc_phx - 360 * floor((kc_phx + 180) / 360))
+  let kd_pm = 180 - abs(kd_phx - 360 * floor((kd_phx + 180) / 360))
+  let kc_up = kc_db gt 0
+  let kd_up = kd_db gt 0
+  let nk = length(kc_up)
+  let kc_cross = mean(abs(kc_up[1,nk-1] - kc_up[0,nk-2])) * (nk - 1)
+  let kd_cross = mean(abs(kd_up[1,nk-1] - kd_up[0,nk-2])) * (nk - 1)
+  if kc_cross ne 1
+    let kc_pm = 0
+  end
+  if kd_cross ne 1
+    let kd_pm = 0
+  end
+  let kc_fc = kc_fc / 1e6
+  let kd_fc = kd_fc / 1e6
+  if $code eq 2
+    set hold_k_pm = "$&kc_pm"
+    set hold_k_fc = "$&kc_fc"
+    set code2_k_pm = "$&kd_pm"
+    set code2_k_fc = "$&kd_fc"
+  else
+    set code7_k_pm = "$&kd_pm"
+    set code7_k_fc = "$&kd_fc"
+  end
+end
+alter vc7 dc = 0
+alter ixcp ac = 0
+alter ixcn ac = 0
+alter ixdp ac = 0
+alter ixdn ac = 0
+let hold_k_fc_mhz = $hold_k_fc
+let hold_k_pm_deg = $hold_k_pm
+let code2_k_fc_mhz = $code2_k_fc
+let code2_k_pm_deg = $code2_k_pm
+let code7_k_fc_mhz = $code7_k_fc
+let code7_k_pm_deg = $code7_k_pm
+let stage1_cm_pm_deg = min(hold_k_pm_deg, min(code2_k_pm_deg, code7_k_pm_deg))
+let out_cm_pm_deg = {$cm_run}.out_cm_pm_deg
+let cmfb_pm_deg = min(out_cm_pm_deg, stage1_cm_pm_deg)
+print hold_k_fc_mhz hold_k_pm_deg code2_k_fc_mhz code2_k_pm_deg code7_k_fc_mhz code7_k_pm_deg
+print out_cm_pm_deg stage1_cm_pm_deg cmfb_pm_deg
 
 * Closed-loop output noise of OTA2, differential: at the pin in hold, and
 * across CH in amplify at code 7. The bench-only 1 GOhm paths are
