@@ -21,12 +21,15 @@ XMRP   vrep  vrep  vdda  vdda sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.1
 * the first stage turns the tail's output conductance into a positive
 * common-mode loop through the feedback capacitors, so the sinks follow
 * the mean of xp and xn. XMKP and XMKN are driver fingers, and the
-* loop holds xp and xn at the drivers' own gate voltage.
+* loop holds xp and xn at the drivers' own gate voltage. Its margin is
+* set by the pole at vbs, 1.5 pF of sink gates against XMSD: four XMSD
+* units double the gm there, and small XMKD and XMKC keep vk light
+* (failure note 68).
 XMKP   vk    xp    vss   vss  sky130_fd_pr__nfet_01v8     w=1.2   l=1     ad=0.348  as=0.348  pd=2.98   ps=2.98               $ one driver finger
 XMKN   vk    xn    vss   vss  sky130_fd_pr__nfet_01v8     w=1.2   l=1     ad=0.348  as=0.348  pd=2.98   ps=2.98
-XMKD   vk    vk    vdda  vdda sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=2 m=2
-XMKC   vbs   vk    vdda  vdda sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=2 m=2
-XMSD   vbs   vbs   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145  as=0.145  pd=1.58   ps=1.58   mult=2 m=2 $ sink units, 0.4 V overdrive for a low gm
+XMKD   vk    vk    vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42  l=1.68  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   mult=2 m=2 $ W/L of 1/4 on a sixth of its gate, so that vk stays light
+XMKC   vbs   vk    vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42  l=1.68  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   mult=4 m=4 $ twice XMKD, 2.4 uA into XMSD
+XMSD   vbs   vbs   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145  as=0.145  pd=1.58   ps=1.58   mult=4 m=4 $ sink units, 0.4 V overdrive for a low gm
 
 * ------------------------------------------------------------------
 * First stage
@@ -40,7 +43,7 @@ XMIP   xn    inp   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=1     ad=2.9
 XMIN   xp    inn   tail  tail sky130_fd_pr__pfet_01v8_lvt w=10    l=1     ad=2.9    as=2.9    pd=20.58  ps=20.58   mult=4 m=4
 
 * sinks, 8.4 uA
-XMSP   xp    vbs   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145  as=0.145  pd=1.58   ps=1.58   mult=14 m=14 $ long and high overdrive, gm a third of the pair's; 7 XMSD units each, so the drivers keep 0.6 uA a finger
+XMSP   xp    vbs   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145  as=0.145  pd=1.58   ps=1.58   mult=14 m=14 $ long and high overdrive, gm a third of the pair's; 3.5 XMSD units each, so the drivers keep 0.6 uA a finger
 XMSN   xn    vbs   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145  as=0.145  pd=1.58   ps=1.58   mult=14 m=14
 
 * ------------------------------------------------------------------
