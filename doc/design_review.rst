@@ -370,3 +370,9 @@ following table.
      - pd clears xb, the running core sets it, and the core is driven
        while it is low (failure note 66).
      - bias bench, case c
+   * - D12
+     - OTA2's first-stage common-mode loop had 37 deg at ss, 1.7 V,
+       -40 C against 45 deg; the loop bench never opened it.
+     - serious
+     - Twice the gm at vbs: four XMSD and XMKC units (failure note 68).
+     - loop bench (stability_common_mode); crossings

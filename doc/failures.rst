@@ -991,3 +991,55 @@ hold1 and pol swapped, or with select[1] taking select[3]'s D, are
 proven equivalent by the unchanged script, so the proof does not cover
 the registers' next-state logic. Both misses stay on the pending list;
 the check needs a register-level proof.
+
+68. OTA2 first-stage common-mode loop under 45 degrees
+======================================================
+
+OTA2's first stage has a common-mode loop of its own: the mean of xp
+and xn through XMKP and XMKN to vk, XMKC to vbs, and the sinks back to
+xp and xn. The loop bench read the common mode by Blackman's relation
+at the outputs with only vctl shorted, so this loop stayed closed in
+both of its runs and was never judged. Read on its own, in the loop
+bench at commit 7d75548 (2026-12-25), it crossed over at 1.2 to
+1.8 MHz with 43.3, 45.7 and 40.4 deg at tt, slow and fast in p1 at
+code 2, and 37.1 deg at ss, 1.7 V, -40 C with low passives, against
+45 deg. With the sinks held, the tail's output conductance closes a
+positive common-mode loop through the stage's capacitors (note 53), so
+the return ratio is negative below crossover; with the input common
+mode shorted by 1 uF it is an ordinary loop of 59 dB with 55 deg at
+tt. A copy of the bench with the sink gates on their own net and
+Tian's double injection there gave the same margins to 0.1 deg.
+
+The pole at vbs, 1.5 pF of sink gates against the gm of XMSD, set the
+margin: at tt, 0.5 pF more on vbs took it from 43.3 to 38.3 deg and
+50 fF more on vk to 40.4 deg, while 50 fF on xp and xn left it at
+43.1 deg. Copies run at tt, worst of hold and p1 at codes 2 and 7:
+
+* XMKD and XMKC at 0.42 by 1.68 um in place of 1 by 4 um: 47.7 deg;
+* XMSD and XMKC at four units, long devices: 51.3 deg;
+* XMSD and XMKC at six units, long devices: 53.7 deg;
+* XMSD and XMKC at three units, short devices: 55.0 deg, and 48.5 deg
+  at ss, 1.7 V, -40 C with low passives;
+* XMSD and XMKC at four units, short devices: 60.2 deg, kept.
+
+XMSD now has four sink units and XMKC four, so 2.4 uA flows into vbs
+and its gm doubles at the same 8.4 uA a sink, and XMKD and XMKC are
+0.42 by 1.68 um. OTA2 draws 1.2 uA more. The loop bench gives the
+first-stage common mode 60.2, 63.2 and 56.2 deg at tt, slow and fast
+(`signoff sim` at commit 0dd20db), and stability_common_mode 53.3 to
+66.7 deg over the crossings, the lowest at ss, 1.7 V, -40 C with low
+passives (`python3 scripts/crossings.py crossings` of the ampstage,
+ota2, loop and powerdown benches at the same commit, written to
+doc/crossings_ampstage_ota2_loop_powerdown.rst). Every row of those
+benches is met there.
+
+The ampstage bench run side by side at tt on commits 7d75548 and
+0dd20db gives amplitude_codes 0.0535 and 0.0758 % nominal, and 0.046 to
+0.065 and 0.063 to 0.090 % over the five samples: every code lost
+0.02 to 0.05 % of gain. Copies of the nominal run with OTA2's nodes
+probed show why. At code 7 the amplify phase leaves OTA2's
+output common mode at 0.963 V in place of 1.008 V, so the low output
+comes within 0.37 V of vss and the input error doubles (0.19 against
+0.09 mV); at code 2 the amplified level is as before and the loss
+comes in the transfer to CH. The row keeps its limit, 1 %, by a factor
+of 13.

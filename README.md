@@ -204,10 +204,12 @@ Some runs fall outside CI and are recorded with their commit:
   the extracted sinestep bench gave 0.129 % of FS nominal and 0.110 to
   0.502 % over the samples, so one sample misses 0.5 % (failure note
   45, on the pending list); at commit f866d1d, with the recycling OTA
-  in the amplitude stage, it gave 0.102 and 0.063 to 0.501 %. The
-  ampstage bench gave 0.163 % nominal and 0.138 to 0.320 % over its
-  samples at commit 6335f62, on the recycling OTA, and was not rerun
-  on OTA2.
+  in the amplitude stage, it gave 0.102 and 0.063 to 0.501 %, and on
+  the trees of commits 7d75548 and 0dd20db (2026-12-25) 0.129 and 0.096
+  to 0.151 %, a draw that differs since daysine_bias's device list
+  changed. The ampstage bench gave 0.163 % nominal and 0.138 to
+  0.320 % over its samples at commit 6335f62, on the recycling OTA,
+  and was not rerun at slow on OTA2.
 * `make crossings` runs each block bench at the specification's
   crossings of supply, temperature, passives and unequal supplies and
   writes doc/crossings.rst. Its last run, at commit 938c493 with five
@@ -228,7 +230,18 @@ Some runs fall outside CI and are recorded with their commit:
   23.1 CPU-min), so the bias and powerdown rows of doc/crossings.rst
   are of the earlier netlist. Every row is met: bias_startup at most
   1.76 us, at ss, -40 C and vdda 1.7 V, bias_entry_overshoot at most
-  0.065 V and the power-down current at most 12.8 nA.
+  0.065 V and the power-down current at most 12.8 nA. The ampstage,
+  ota2, loop and powerdown benches were run again at every crossing at
+  commit 0dd20db, on OTA2 with four XMSD and XMKC
+  units (failure note 68; `python3 scripts/crossings.py crossings
+  --bench ampstage --bench ota2 --bench loop --bench powerdown`,
+  written to doc/crossings_ampstage_ota2_loop_powerdown.rst,
+  35.3 CPU-min), so their rows in the two earlier files are of the
+  earlier netlists. Every row is met: stability_common_mode 53.3 to
+  66.7 deg, the lowest at ss, -40 C, 1.7 V and low passives,
+  stability_amplitude at least 78.6 deg, amplitude_codes 0.038 to
+  0.174 %, ota2_gain and ota2_gain_swing at least 69.0 and 63.9 dB and
+  the power-down current at most 12.8 nA.
 * `make release` runs the chip bench with pd released in the clk high
   phase and 2 ns before and after a rising edge, and writes
   doc/release_phases.rst. In its run at commit 938c493, at the same
@@ -327,7 +340,7 @@ records below.
 | sinestep | stage 1, extracted, with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, the first period after a 1 us wake | sine_levels, sine_levels_mismatch | 8.2 to 9.4 min |
 | ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 3.2 to 3.9 min |
 | drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1, and a second pair that acquires the odd steps from the opposite of each sample and, in a second period, from the opposite peak | drive_window, drive_window_opposite, drive_window_peak | 4.3 to 5.3 min |
-| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2, bias from two BIAS blocks | stability rows | 11 to 32 s |
+| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2; OTA2's first-stage common-mode loop in p2 hold and p1 at codes 2 and 7; bias from two BIAS blocks | stability rows | 11 to 32 s |
 | ota | OTA1: open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 7 to 10 s |
 | ota2 | OTA2: a gain copy with its own BIAS and pd shifter at each swing point (0, 0.3, 0.6 and 0.65 V a side), inputs at vcmi from the stage's follower, unity-gain frequency, current, and a sleeping copy's leakage | ota2_gain, ota2_gain_swing | 6 to 29 s |
 | bias | pd release from all-zero nodes, a second power-down entry, a 10 us supply ramp, and pd pulses of 20 and 100 ns once the reference runs, loaded by both OTAs and the vcmi follower | bias_startup, bias_entry_overshoot | 33 to 39 s |
@@ -429,6 +442,29 @@ where the same netlists took 527 s in the side-by-side run of
 2026-12-24 below. Both budgets miss in that run, and it stays on the
 pending list. On a machine of two cores at that speed, the CI would
 need more than its 120 min.
+
+The benches that the first-stage common-mode loop of OTA2 changed
+(failure note 68) were run side by side on one machine on 2026-12-25,
+on the trees of commits 7d75548 and 0dd20db, the two in one stream
+each at the same time, one bench at one corner by `signoff sim`; the
+sine-step bench at slow ran its six runs three at a time. The
+following table gives the user time of a run, its mismatch samples
+included, by /usr/bin/time.
+
+| Bench | 7d75548 (s) | 0dd20db (s) |
+|---|---|---|
+| loop, at tt | 10 | 14 |
+| ota2, at tt | 6 | 5 |
+| ampstage, at tt with its five samples | 833 | 831 |
+| sinestep, at slow with five samples (outside CI) | 1,804 | 1,833 |
+
+The loop bench reads the first-stage common-mode loop in four more
+analyses, and at its three corners the new tree costs about 10 s
+more in CI; the other benches cost the same within 2 %. The
+amplitude stage's gain error rose from 0.0535 to 0.0758 % at tt
+(failure note 68), and the sine-step stage at slow gave 0.1294 and
+0.1291 % of FS nominal and 0.0956 to 0.1507 and 0.0956 to 0.1504 % over
+its five samples.
 
 The bias bench with the pd pulses of case c was run side by side with
 that of commit c0e44cc on that machine on 2026-12-24, the two trees
