@@ -181,7 +181,7 @@ Other acquisition windows have not been simulated.
 =============================
 
 The figures below come from `signoff run` of both configurations in
-.ci/run on a clean clone of commit 33c81e8 on 2026-12-25. Conditions
+.ci/run on a clean clone of commit 4a4508a on 2026-12-25. Conditions
 are code 7, references of 0.6 V differential through 1 kOhm, vcm at
 vdda / 2 and 1 pF on each pin. The corners are tt (1.8 V, 27 C), slow
 (ss, 1.7 V, -40 C, high R and C) and fast (ff, 1.9 V, 85 C, low R and
@@ -195,23 +195,23 @@ The figures at each corner are listed in the following table.
 =================================================  ======================  ================  ================  ======  ============
 Figure                                             Limit                   View              tt                slow    fast
 =================================================  ======================  ================  ================  ======  ============
-Sine-step stage level error (sine_levels)          <= 0.5 % of FS          extracted         0.0936            0.1294  0.0939
+Sine-step stage level error (sine_levels)          <= 0.5 % of FS          extracted         0.0935            0.1291  0.0939
 Same, 5 mismatch samples (sine_levels_mismatch)    <= 0.5 % of FS          extracted         0.0891 to 0.0959
-Amplitude code gain error (amplitude_codes)        <= 1 %                  schematic         0.054             0.025   0.077
-Same, 5 mismatch samples                           <= 1 %                  schematic         0.046 to 0.065
-Macro level error, code 7 (function_typical)       <= 0.5 % of FS          extracted stage   0.0891            0.0871  0.0874
-Fundamental, peak differential (function_corners)  1.164 to 1.236 V        extracted stage   1.2052            1.2050  1.2048
+Amplitude code gain error (amplitude_codes)        <= 1 %                  schematic         0.076             0.038   0.117
+Same, 5 mismatch samples                           <= 1 %                  schematic         0.063 to 0.090
+Macro level error, code 7 (function_typical)       <= 0.5 % of FS          extracted stage   0.0949            0.0903  0.0912
+Fundamental, peak differential (function_corners)  1.164 to 1.236 V        extracted stage   1.2051            1.2050  1.2047
 Output rest error (rest_at_common_mode)            <= 10 mV                extracted stage   3.77              4.77    3.35
 Wake time (wake_time)                              <= 40 us                extracted stage   31.26             31.26   31.26
-Running power, both supplies (running_power)       <= 180 uW               extracted stage   169.3             114.4   240.9
+Running power, both supplies (running_power)       <= 180 uW               extracted stage   171.4             115.8   243.7
 Power-down current of vdda, vddd 1.7 and 1.9 V     <= 200 nA (50 stretch)  extracted stage                             12.83, 12.83
 Phase margin, sine-step stage                      >= 60 deg               schematic         89.0              96.6    86.9
-Phase margin, amplitude stage                      >= 60 deg               schematic         82.7              84.0    79.2
-Phase margin, common mode, worst                   >= 45 deg               schematic         57.2              59.0    54.7
+Phase margin, amplitude stage                      >= 60 deg               schematic         82.7              83.9    79.1
+Phase margin, common mode, worst                   >= 45 deg               schematic         60.2              63.2    56.2
 Bias start-up after pd release                     <= 5 us                 schematic         1.31              1.76    0.95
 Harmonics 2 to 7, worst of 32 draws (harmonics)    >= 50 dB (60 stretch)   model             64.69             64.72   64.68
 SNR, DC to 500 kHz, estimate (snr)                 >= 64 dB                model             62.17 miss        62.88 miss  60.87 miss
-Model against extracted levels (model_agreement)   <= 0.1 % of FS          model, extracted  0.0161            0.0803  0.0217
+Model against extracted levels (model_agreement)   <= 0.1 % of FS          model, extracted  0.0162            0.0802  0.0217
 Sequencer bench mismatches (sequencer_bench)       0                       RTL and routed    0
 Unknown outputs after reset (sequencer_reset)      0                       RTL and routed    0
 Routing violations (sequencer_routed)              0                       routed            0
@@ -223,18 +223,23 @@ OTA1 gain at 0.4 V a side (project)                >= 60 dB                schem
 OTA2 gain at 0.3 and 0.6 V a side (project)        >= 60 dB                schematic         71.4              71.5    69.1
 Clock non-overlap (project)                        >= 3 ns                 schematic         7.20              8.00    6.56
 Clock advance of p1a, p2a (project)                >= 1.5 ns               schematic         10.29             12.66   8.62
-Harmonics 2 to 7 of the macro levels (project)     >= 50 dB                extracted stage   65.1              66.9    65.1
-Flat output between equal levels (project)         <= 0.5 % of FS          extracted stage   0.375             0.279   0.447
+Harmonics 2 to 7 of the macro levels (project)     >= 50 dB                extracted stage   65.1              66.0    64.9
+Flat output between equal levels (project)         <= 0.5 % of FS          extracted stage   0.374             0.278   0.447
 Bias node above vdda at pd entry (project)         <= 0.1 V                schematic         0.055             0.043   0.065
-ADC acquisition in the drive window (project)      <= 1 %                  schematic         0.081             0.272   0.123
-Same, from the opposite sample (project)           <= 1 %                  schematic         0.102             0.272   0.161
-Same, from the opposite peak (project)             <= 1 %                  schematic         0.105             0.262   0.170
+ADC acquisition in the drive window (project)      <= 1 %                  schematic         0.051             0.254   0.111
+Same, from the opposite sample (project)           <= 1 %                  schematic         0.044             0.344   0.093
+Same, from the opposite peak (project)             <= 1 %                  schematic         0.044             0.546   0.093
 =================================================  ======================  ================  ================  ======  ============
 
 The five mismatch samples of the stage rows run at the typical corner.
 The bias start-up is the worst of a release after a long power-down,
 a 10 us vdda ramp with pd low, and releases after pd pulses of 20 and
 100 ns once the reference runs.
+The common-mode margin is the worst of the output common-mode loops
+of both OTAs and the first-stage common-mode loop of OTA2, in each
+phase that the loop bench holds. Run outside CI at the crossings of
+the supply, temperature, process and passive ranges (commit 0dd20db),
+its lowest is 53.3 deg, at ss, 1.7 V, -40 C with low R and C.
 Running power is specified at the typical corner and power-down
 current at the fast corner only, and the other power figures are given
 for information. The macro level error is judged at every corner by
@@ -263,7 +268,7 @@ Harmonics 2 to 7 below the fundamental  tt           slow         fast
 ======================================  ===========  ===========  ===========
 model, nominal levels                   65.01 dB     65.03 dB     65.00 dB
 model, worst of 32 draws                64.69 dB     64.72 dB     64.68 dB
-chip bench, transistor levels           65.07 dB     66.91 dB     65.07 dB
+chip bench, transistor levels           65.10 dB     65.98 dB     64.94 dB
 ======================================  ===========  ===========  ===========
 
 The 7th harmonic sets every figure but the chip's at slow, where the

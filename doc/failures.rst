@@ -1043,3 +1043,18 @@ comes within 0.37 V of vss and the input error doubles (0.19 against
 0.09 mV); at code 2 the amplified level is as before and the loss
 comes in the transfer to CH. The row keeps its limit, 1 %, by a factor
 of 13.
+
+From the CI run of commit 33c81e8 to that of commit 4a4508a,
+drive_window_peak fell at tt and fast (0.105 to 0.044 % and 0.170 to
+0.093 %) and rose at slow, from 0.262 to 0.546 %; the drive bench at slow, run side by side on the trees of
+commits 7d75548 and 0dd20db, gives the same figures. The largest error is at
+level 7, 0.236 V, acquired from the opposite peak: the pins ring after
+the ADC capacitor's kick, and the capacitor takes 1.29 mV more than
+the level, against 0.61 mV before. Copies of the bench at
+slow with the first-stage loop drawn otherwise gave 0.45 % with three
+XMSD and XMKC units, and 0.11 % with four units and XMKD and XMKC at 1
+by 4 um; that netlist has 47.0 deg at fast and 43.5 deg at ss, 1.7 V,
+-40 C with low passives in the loop bench (`signoff sim` and
+`python3 scripts/crossings.py crossings --bench loop` on a scratch
+copy), so it was not kept. The row keeps its limit, 1 %, with 0.45 %
+to spare.

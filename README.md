@@ -98,9 +98,9 @@ clamped to vcm.
 ## 4. Results
 
 The figures below come from the `signoff run` of both configurations
-in .ci/run on a clean clone of commit 33c81e8 on 2026-12-25, on one
-machine with eight cores, which took 59.2 min of wall time and
-270.7 CPU-min on a machine that ran about 2.5 times slower than that
+in .ci/run on a clean clone of commit 4a4508a on 2026-12-25, on one
+machine with eight cores, which took 44.0 min of wall time and
+184.6 CPU-min on a machine that ran about 1.6 times slower than that
 of the earlier records (section 7). The datasheet, doc/datasheet.rst, gives the
 same figures with the timing, noise and spectrum behind them. The
 sine-step stage is simulated from its extracted layout in every bench
@@ -111,33 +111,36 @@ macro has there (1.02 and 0.87 uA at slow, 1.40 and 1.20 uA at tt,
 1.85 and 1.58 uA at fast). A blank
 cell was not measured, and every miss is listed in signoff/pending. The
 limits are the specification's. The five mismatch samples of
-sine_levels and amplitude_codes moved from those of the CI run of
-commit 0575a65 (0.0907 to 0.0984 and 0.0389 to 0.0593 %), though
-neither stage changed: both benches hold daysine_bias, whose device
-list changed, and the tree of commit c0e44cc gives the earlier samples
-again on the same machine (section 7).
+sine_levels moved from those of the CI run of commit 0575a65 (0.0907
+to 0.0984 %), though the stage did not change: the bench holds
+daysine_bias, whose device list changed, and the tree of commit
+c0e44cc gives the earlier samples again on the same machine
+(section 7). OTA2's first-stage common-mode loop, with four XMSD and
+XMKC units (failure note 68), took the amplitude stage's gain error
+from 0.0535 to 0.0758 % at tt and drive_window_peak at slow from 0.262
+to 0.546 %, against the CI run of commit 33c81e8.
 
 | Row | Limit | View | tt | slow | fast |
 |---|---|---|---|---|---|
-| sine_levels (% of FS) | at most 0.5 | extracted | 0.0936 | 0.1294 | 0.0939 |
+| sine_levels (% of FS) | at most 0.5 | extracted | 0.0935 | 0.1291 | 0.0939 |
 | sine_levels_mismatch, 5 samples (% of FS) | at most 0.5 | extracted | 0.0891 to 0.0959 | | |
-| amplitude_codes (%) | at most 1 | schematic | 0.0535 | 0.0249 | 0.0765 |
-| amplitude_codes_mismatch, 5 samples (%) | at most 1 | schematic | 0.0464 to 0.0652 | | |
-| function_typical (% of FS) | at most 0.5 | extracted stage | 0.0891 | | |
-| chip level error, every corner (% of FS) | information | extracted stage | 0.0891 | 0.0871 | 0.0874 |
-| function_corners (V) | 1.164 to 1.236 | extracted stage | 1.2052 | 1.2050 | 1.2048 |
+| amplitude_codes (%) | at most 1 | schematic | 0.0758 | 0.0375 | 0.1174 |
+| amplitude_codes_mismatch, 5 samples (%) | at most 1 | schematic | 0.0632 to 0.0902 | | |
+| function_typical (% of FS) | at most 0.5 | extracted stage | 0.0949 | | |
+| chip level error, every corner (% of FS) | information | extracted stage | 0.0949 | 0.0903 | 0.0912 |
+| function_corners (V) | 1.164 to 1.236 | extracted stage | 1.2051 | 1.2050 | 1.2047 |
 | rest_at_common_mode (mV) | at most 10 | extracted stage | 3.77 | 4.77 | 3.35 |
 | wake_time (us) | at most 40 | extracted stage | 31.26 | 31.26 | 31.26 |
-| running_power (uW) | at most 180 | extracted stage | 169.3 | | |
+| running_power (uW) | at most 180 | extracted stage | 171.4 | | |
 | powerdown_current, vddd 1.7 and 1.9 V (nA) | at most 200 | extracted stage | | | 12.8 |
 | powerdown_current_stretch (nA) | at most 50 (stretch) | extracted stage | | | 12.8 |
 | stability_sinestep (deg) | at least 60 | schematic | 89.0 | 96.6 | 86.9 |
-| stability_amplitude (deg) | at least 60 | schematic | 82.7 | 84.0 | 79.2 |
-| stability_common_mode (deg) | at least 45 | schematic | 57.2 | 59.0 | 54.7 |
+| stability_amplitude (deg) | at least 60 | schematic | 82.7 | 83.9 | 79.1 |
+| stability_common_mode (deg) | at least 45 | schematic | 60.2 | 63.2 | 56.2 |
 | bias_startup, release, supply ramp, 20 ns and 100 ns pd pulses (us) | at most 5 | schematic | 1.31, 0, 1.31, 1.31 | 1.76, 0.01, 1.76, 1.76 | 0.95, 0, 0.95, 0.95 |
 | harmonics, worst of 32 draws (dB) | at least 50 (60 stretch) | model | 64.69 | 64.72 | 64.68 |
 | snr, DC to 500 kHz, estimate, worse of sampled and held (dB) | at least 64 | model | 62.17 (miss) | 62.88 (miss) | 60.87 (miss) |
-| model_agreement (% of FS) | at most 0.1 | model, extracted | 0.0161 | 0.0803 | 0.0217 |
+| model_agreement (% of FS) | at most 0.1 | model, extracted | 0.0162 | 0.0802 | 0.0217 |
 | sequencer_bench, sequencer_reset | 0, 0 | RTL and routed gates | 0, 0 | | |
 | sequencer_routed, sequencer_slack | 0, at least 0 ns | routed | 0, 0.107 ns | | |
 
@@ -150,7 +153,7 @@ following table.
 | drc | no violation in the kit's KLayout deck (one thread) and in Magic | no violation |
 | lvs | match | 710 devices and 24 ports match |
 | pex | capacitance only | 8,374 fF of wiring |
-| sine_levels on the extracted stage (% of FS) | at most 0.5 at every corner | 0.0936, 0.1294 and 0.0939 at tt, slow and fast |
+| sine_levels on the extracted stage (% of FS) | at most 0.5 at every corner | 0.0935, 0.1291 and 0.0939 at tt, slow and fast |
 | planted fault layout_cf3_unit | caught | caught by lvs |
 
 The project adds rows of its own for plan targets and review cases, in
@@ -164,12 +167,12 @@ the same run.
 | ota2_gain_swing (dB) | at least 60 | schematic | 71.4 | 71.5 | 69.1 |
 | clock_gap (ns) | at least 3 | schematic | 7.20 | 8.00 | 6.56 |
 | clock_advance (ns) | at least 1.5 | schematic | 10.29 | 12.66 | 8.62 |
-| chip_harmonics, harmonics 2 to 7 of the chip levels (dB) | at least 50 | extracted stage | 65.1 | 66.9 | 65.1 |
-| flat_output (% of FS) | at most 0.5 | extracted stage | 0.375 | 0.279 | 0.447 |
+| chip_harmonics, harmonics 2 to 7 of the chip levels (dB) | at least 50 | extracted stage | 65.1 | 66.0 | 64.9 |
+| flat_output (% of FS) | at most 0.5 | extracted stage | 0.374 | 0.278 | 0.447 |
 | bias_entry_overshoot (V) | at most 0.1 | schematic | 0.055 | 0.043 | 0.065 |
-| drive_window, ADC acquisition in the last 100 ns of p2 (%) | at most 1 | schematic | 0.081 | 0.272 | 0.123 |
-| drive_window_opposite, the same from the opposite sample (%) | at most 1 | schematic | 0.102 | 0.272 | 0.161 |
-| drive_window_peak, the same from the opposite peak (%) | at most 1 | schematic | 0.105 | 0.262 | 0.170 |
+| drive_window, ADC acquisition in the last 100 ns of p2 (%) | at most 1 | schematic | 0.051 | 0.254 | 0.111 |
+| drive_window_opposite, the same from the opposite sample (%) | at most 1 | schematic | 0.044 | 0.344 | 0.093 |
+| drive_window_peak, the same from the opposite peak (%) | at most 1 | schematic | 0.044 | 0.546 | 0.093 |
 | sequencer_equivalence, netlists not proven equivalent | 0 | synthesised and routed | 0 | | |
 
 Each planted fault is a patch in tests/faults that `signoff run`
@@ -194,7 +197,7 @@ by `python3 -m daysine.plot` from the same run's chip folder at tt
 The stage-level figures against the plan's targets were read from the
 same run's logs: OTA1 unity-gain frequency 14.8 MHz into 3 pF at tt and
 11.8 MHz at slow, OTA2 14.0 and 11.4 MHz (the plan's target is 10 MHz,
-which is not a row), OTA1 supply current 41.8 uA and OTA2 45.3 uA at
+which is not a row), OTA1 supply current 41.8 uA and OTA2 46.4 uA at
 tt, with vcmi at 0.37, 0.50 and 0.61 V at slow, tt and fast.
 
 Some runs fall outside CI and are recorded with their commit:
@@ -331,25 +334,25 @@ The source tree is laid out as follows.
 
 Each bench is a plain ngspice deck in benches/, run by `signoff` at
 each corner with one thread. The times are the wall times of each run
-in the CI run of commit 33c81e8, with up to eight runs sharing eight
-cores, on a machine about 2.5 times slower than that of the earlier
+in the CI run of commit 4a4508a, with up to eight runs sharing eight
+cores, on a machine about 1.6 times slower than that of the earlier
 records below.
 
 | Bench | Contents | Rows | Time a run |
 |---|---|---|---|
-| sinestep | stage 1, extracted, with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, the first period after a 1 us wake | sine_levels, sine_levels_mismatch | 8.2 to 9.4 min |
-| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 3.2 to 3.9 min |
-| drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1, and a second pair that acquires the odd steps from the opposite of each sample and, in a second period, from the opposite peak | drive_window, drive_window_opposite, drive_window_peak | 4.3 to 5.3 min |
-| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2; OTA2's first-stage common-mode loop in p2 hold and p1 at codes 2 and 7; bias from two BIAS blocks | stability rows | 11 to 32 s |
-| ota | OTA1: open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 7 to 10 s |
-| ota2 | OTA2: a gain copy with its own BIAS and pd shifter at each swing point (0, 0.3, 0.6 and 0.65 V a side), inputs at vcmi from the stage's follower, unity-gain frequency, current, and a sleeping copy's leakage | ota2_gain, ota2_gain_swing | 6 to 29 s |
-| bias | pd release from all-zero nodes, a second power-down entry, a 10 us supply ramp, and pd pulses of 20 and 100 ns once the reference runs, loaded by both OTAs and the vcmi follower | bias_startup, bias_entry_overshoot | 33 to 39 s |
-| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 47 to 53 s |
-| powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | 2.5 to 2.7 min |
-| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, chip_harmonics, flat_output | 20.7 to 23.4 min |
-| model | command `python3 -m daysine.model`: benches/model_blocks.sp, benches/model_noise.sp on the extracted stage and the amplitude stage, then the sinestep deck on the extracted stage, then the model | harmonics, snr, model_agreement | 9.1 to 10.9 min |
-| seqbench | command scripts/seqbench.sh, no corner, on the RTL and the routed netlist | sequencer_bench, sequencer_reset | about 2.0 min |
-| seqflow | command scripts/seqflow.sh, no corner | sequencer_routed, sequencer_slack, sequencer_equivalence | about 2.0 min |
+| sinestep | stage 1, extracted, with the clock path and BIAS, refs through 1 kOhm, loaded by stage 2 at code 7, the first period after a 1 us wake | sine_levels, sine_levels_mismatch | 4.4 to 5.1 min |
+| ampstage | stage 2 with the clock path and BIAS, fed by a staircase through 500 Ohm, codes 2 to 7 | amplitude_codes, amplitude_codes_mismatch | 1.8 to 2.2 min |
+| drive | stage 2 at code 7 with the same feed, each pin into a 0.5 pF ADC capacitor reset to vcm, acquiring in the last 100 ns of p2 and, for information, late in p1, and a second pair that acquires the odd steps from the opposite of each sample and, in a second period, from the opposite peak | drive_window, drive_window_opposite, drive_window_peak | 2.6 to 2.9 min |
+| loop | loop gain by double injection, OTA1 in p1 reset and p2 step 0, OTA2 in p2 hold and p1 at code 2; OTA2's first-stage common-mode loop in p2 hold and p1 at codes 2 and 7; bias from two BIAS blocks | stability rows | 8 to 16 s |
+| ota | OTA1: open-loop gain, swing gain, unity-gain frequency, current, leakage, bias from BIAS | ota_gain, ota_gain_swing | 6 to 7 s |
+| ota2 | OTA2: a gain copy with its own BIAS and pd shifter at each swing point (0, 0.3, 0.6 and 0.65 V a side), inputs at vcmi from the stage's follower, unity-gain frequency, current, and a sleeping copy's leakage | ota2_gain, ota2_gain_swing | 5 to 18 s |
+| bias | pd release from all-zero nodes, a second power-down entry, a 10 us supply ramp, and pd pulses of 20 and 100 ns once the reference runs, loaded by both OTAs and the vcmi follower | bias_startup, bias_entry_overshoot | 19 to 24 s |
+| clkgen | clock gate, shifter and CLKGEN, pd released at six clock phases | clock_gap, clock_advance | 39 to 40 s |
+| powerdown | three sleeping macros with clk running, parked low and parked high, sequencer as kit cells | powerdown_current and its stretch | 2.1 to 2.2 min |
+| chip | daysine_top with the sequencer's gate netlist in Icarus behind kit-cell pins, 31.5 us from pd release | function rows, rest, wake, power, chip_harmonics, flat_output | 15.8 to 17.3 min |
+| model | command `python3 -m daysine.model`: benches/model_blocks.sp, benches/model_noise.sp on the extracted stage and the amplitude stage, then the sinestep deck on the extracted stage, then the model | harmonics, snr, model_agreement | 6.8 to 8.3 min |
+| seqbench | command scripts/seqbench.sh, no corner, on the RTL and the routed netlist | sequencer_bench, sequencer_reset | about 1.5 min |
+| seqflow | command scripts/seqflow.sh, no corner | sequencer_routed, sequencer_slack, sequencer_equivalence | about 1.5 min |
 
 The model bench runs once at each corner with the extracted stage as
 its cell. benches/model_blocks.sp gives OTA1 and OTA2 at their BIAS
@@ -430,18 +433,22 @@ netlists not proven equivalent. One run took 79 s of user time and
 on 2026-12-23 at commit 8897efe.
 
 The whole CI (.ci/run on a clean clone with an empty HOME, with `make
-test` and its `signoff run` of both configurations) took 59.2 min of
-wall time and 270.7 CPU-min (16,126 s user and 118 s system, by
-/usr/bin/time) on eight cores on 2026-12-25, at commit 33c81e8. The
-sign-off rows of daysine.toml took 35.6 min, its planted faults
-16.3 min and the drawn stage's configuration about 6.5 min, and the
-three chip runs took 20.7 to 23.4 min each, the longest path. That
-machine ran about 2.5 times slower than the one of the runs below: on
-it the chip bench of commit c0e44cc took 1,301 s of user time at tt,
-where the same netlists took 527 s in the side-by-side run of
-2026-12-24 below. Both budgets miss in that run, and it stays on the
-pending list. On a machine of two cores at that speed, the CI would
-need more than its 120 min.
+test` and its `signoff run` of both configurations) took 44.0 min of
+wall time and 184.6 CPU-min (10,912 s user and 164 s system, by
+/usr/bin/time) on eight cores on 2026-12-25, at commit 4a4508a. The
+sign-off rows of daysine.toml took 23.9 min, its planted faults
+14.1 min and the drawn stage's configuration about 5.3 min, and the
+three chip runs took 15.8 to 17.3 min each, the longest path. That
+machine ran about 1.6 times slower than the one of the runs below (the
+three chip runs took 9.9 to 10.5 min there on the netlists of commit
+0575a65). Both budgets miss in that run, and it stays on the pending
+list. The CI of commit 33c81e8 earlier that day, on a machine that
+ran about 2.5 times slower, took 59.2 min and 270.7 CPU-min
+(the chip bench of commit c0e44cc took 1,301 s of user time at tt
+there, where the same netlists took 527 s in the side-by-side run of
+2026-12-24 below). On a machine of two cores at the speed of the run
+of commit 4a4508a, the CI would need at least 92 min, half its CPU,
+of the 120 min at which it stops.
 
 The benches that the first-stage common-mode loop of OTA2 changed
 (failure note 68) were run side by side on one machine on 2026-12-25,
