@@ -1011,9 +1011,11 @@ tt. A copy of the bench with the sink gates on their own net and
 Tian's double injection there gave the same margins to 0.1 deg.
 
 The pole at vbs, 1.5 pF of sink gates against the gm of XMSD, set the
-margin: at tt, 0.5 pF more on vbs took it from 43.3 to 38.3 deg and
-50 fF more on vk to 40.4 deg, while 50 fF on xp and xn left it at
-43.1 deg. Copies run at tt, worst of hold and p1 at codes 2 and 7:
+margin. In copies of the loop bench at commit 7d75548, run at tt by
+ngspice on 2026-12-25, 0.5 pF more on vbs took it from 43.3 to
+38.3 deg and 50 fF more on vk to 40.4 deg, while 50 fF on xp and xn
+left it at 43.1 deg. Copies with the first-stage loop drawn otherwise
+gave, worst of hold and p1 at codes 2 and 7 at tt:
 
 * XMKD and XMKC at 0.42 by 1.68 um in place of 1 by 4 um: 47.7 deg;
 * XMSD and XMKC at four units, long devices: 51.3 deg;
@@ -1033,12 +1035,12 @@ ota2, loop and powerdown benches at the same commit, written to
 doc/crossings_ampstage_ota2_loop_powerdown.rst). Every row of those
 benches is met there.
 
-The ampstage bench run side by side at tt on commits 7d75548 and
-0dd20db gives amplitude_codes 0.0535 and 0.0758 % nominal, and 0.046 to
+The ampstage bench, run side by side at tt on the trees of commits
+7d75548 and 0dd20db by `signoff sim` on 2026-12-25, gives amplitude_codes 0.0535 and 0.0758 % nominal, and 0.046 to
 0.065 and 0.063 to 0.090 % over the five samples: every code lost
-0.02 to 0.05 % of gain. Copies of the nominal run with OTA2's nodes
-probed show why. At code 7 the amplify phase leaves OTA2's
-output common mode at 0.963 V in place of 1.008 V, so the low output
+0.02 to 0.05 % of gain. Copies of both nominal runs with OTA2's nodes
+probed show why. At code 7 the amplify phase leaves OTA2's output
+common mode at 0.963 V in place of 1.008 V, so the low output
 comes within 0.37 V of vss and the input error doubles (0.19 against
 0.09 mV); at code 2 the amplified level is as before and the loss
 comes in the transfer to CH. The row keeps its limit, 1 %, by a factor
@@ -1046,13 +1048,14 @@ of 13.
 
 From the CI run of commit 33c81e8 to that of commit 4a4508a,
 drive_window_peak fell at tt and fast (0.105 to 0.044 % and 0.170 to
-0.093 %) and rose at slow, from 0.262 to 0.546 %; the drive bench at slow, run side by side on the trees of
-commits 7d75548 and 0dd20db, gives the same figures. The largest error is at
-level 7, 0.236 V, acquired from the opposite peak: the pins ring after
-the ADC capacitor's kick, and the capacitor takes 1.29 mV more than
-the level, against 0.61 mV before. Copies of the bench at
-slow with the first-stage loop drawn otherwise gave 0.45 % with three
-XMSD and XMKC units, and 0.11 % with four units and XMKD and XMKC at 1
+0.093 %) and rose at slow, from 0.262 to 0.546 %; the drive bench at
+slow, run side by side on the trees of commits 7d75548 and 0dd20db by
+`signoff sim` on 2026-12-25, gives the same figures. The largest error
+is at level 7, 0.236 V, acquired from the opposite peak: the pins ring
+after the ADC capacitor's kick, and the capacitor takes 1.29 mV more
+than the level, against 0.61 mV before. Copies of that run with the
+first-stage loop drawn otherwise gave 0.45 % with three XMSD and XMKC
+units, and 0.11 % with four units and XMKD and XMKC at 1
 by 4 um; that netlist has 47.0 deg at fast and 43.5 deg at ss, 1.7 V,
 -40 C with low passives in the loop bench (`signoff sim` and
 `python3 scripts/crossings.py crossings --bench loop` on a scratch

@@ -29,7 +29,7 @@ XMKP   vk    xp    vss   vss  sky130_fd_pr__nfet_01v8     w=1.2   l=1     ad=0.3
 XMKN   vk    xn    vss   vss  sky130_fd_pr__nfet_01v8     w=1.2   l=1     ad=0.348  as=0.348  pd=2.98   ps=2.98
 XMKD   vk    vk    vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42  l=1.68  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   mult=2 m=2 $ W/L of 1/4 on a sixth of its gate, so that vk stays light
 XMKC   vbs   vk    vdda  vdda sky130_fd_pr__pfet_01v8     w=0.42  l=1.68  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   mult=4 m=4 $ twice XMKD, 2.4 uA into XMSD
-XMSD   vbs   vbs   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145  as=0.145  pd=1.58   ps=1.58   mult=4 m=4 $ sink units, 0.4 V overdrive for a low gm
+XMSD   vbs   vbs   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=16    ad=0.145  as=0.145  pd=1.58   ps=1.58   mult=4 m=4 $ four sink units, twice the gm at vbs of two; 0.4 V overdrive keeps each unit's gm low
 
 * ------------------------------------------------------------------
 * First stage

@@ -460,6 +460,10 @@ included, by /usr/bin/time.
 
 | Bench | 7d75548 (s) | 0dd20db (s) |
 |---|---|---|
+| chip, at tt | 874 | 878 |
+| model, at tt | 295 | 271 |
+| powerdown, both vddd runs at fast | 231 | 232 |
+| drive, at slow | 148 | 152 |
 | loop, at tt | 10 | 14 |
 | ota2, at tt | 6 | 5 |
 | ampstage, at tt with its five samples | 833 | 831 |
@@ -467,7 +471,12 @@ included, by /usr/bin/time.
 
 The loop bench reads the first-stage common-mode loop in four more
 analyses, and at its three corners the new tree costs about 10 s
-more in CI; the other benches cost the same within 2 %. The
+more in CI. The other benches cost the same within 3 %, but for the
+model, whose run took 8 % less on the new tree; its figures are the
+same to the last digit printed but for model_agreement, 0.0161 against
+0.0162 % of FS. The chip, model and powerdown runs and the drive run
+were made in the same way, one stream a tree, on 2026-12-25 after the
+CI run of commit 4a4508a. The
 amplitude stage's gain error rose from 0.0535 to 0.0758 % at tt
 (failure note 68), and the sine-step stage at slow gave 0.1294 and
 0.1291 % of FS nominal and 0.0956 to 0.1507 and 0.0956 to 0.1504 % over
