@@ -448,7 +448,10 @@ ran about 2.5 times slower, took 59.2 min and 270.7 CPU-min
 there, where the same netlists took 527 s in the side-by-side run of
 2026-12-24 below). On a machine of two cores at the speed of the run
 of commit 4a4508a, the CI would need at least 92 min, half its CPU,
-of the 120 min at which it stops.
+of the 120 min at which it stops. The CI of commit cf8554c, which
+changes only comments and documents, took 43.4 min and 201.9 CPU-min
+(11,948 s user and 167 s system) on the same machine later that day,
+with every figure the same.
 
 The benches that the first-stage common-mode loop of OTA2 changed
 (failure note 68) were run side by side on one machine on 2026-12-25,
